@@ -88,8 +88,11 @@ vsample SAMPLE_IN 0 pwl(0 {vdd} 60n {vdd} 60.15n 0)
 * the 8-unit group on TOPP moves at 72 ns, for the DAC unit step
 vdac DACP3_IN 0 pwl(0 0 72n 0 72.15n {vdd})
 
+* typed LSB as a node, for the check against the shared levels
+vtyped TYPED_LSB 0 {lsb}
+
 .tran 200p 82n 0 50p
-.save v(TOPP) v(TOPN) v(BL) v(BLB) v(VREF_SRC)
+.save v(TOPP) v(TOPN) v(BL) v(BLB) v(VREF_SRC) v(TYPED_LSB)
 
 .control
 let steps = vector(4)
@@ -110,6 +113,8 @@ foreach k 0 1 8 16
   set unit_mv = "$&unit_now"
   meas tran vref_used find v(VREF_SRC) at=1n
   set vref_used = "$&vref_used"
+  meas tran typed find v(TYPED_LSB) at=1n
+  set typed_mv = "$&typed"
   meas tran lowest find v(BL) at=69n
   let steps[index] = diff
   set line_low = "$&lowest"
@@ -121,6 +126,8 @@ let offset_mv = steps[0]*1000
 let first_mv = (steps[1] - steps[0])*1000
 let dac_unit = $unit_mv
 let vref_match = $vref_used*lsb_mv/dac_unit
+let typed_error_pct = (lsb_mv/($typed_mv*1000) - 1)*100
+let dac_error_pct = (dac_unit/lsb_mv - 1)*100
 let nonlinearity_lsb = ((steps[2] - steps[0])*1000/lsb_mv - 8)
 echo "lsb_mv = $&lsb_mv"
 echo "zero_mv = $&offset_mv"
@@ -129,5 +136,7 @@ echo "mid_error_lsb = $&nonlinearity_lsb"
 echo "line_low_v = $line_low"
 echo "dac_unit_mv = $&dac_unit"
 echo "vref_for_lsb_v = $&vref_match"
+echo "typed_error_pct = $&typed_error_pct"
+echo "dac_error_pct = $&dac_error_pct"
 .endc
 .end

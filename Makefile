@@ -10,9 +10,9 @@ CELLS := bitcell10t precharge wl_driver write_driver sample_switch dac_switch co
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 STIMULI := function dotproduct latency power standby ripple
 
-.PHONY: all setup netlists stimulus test sweep cell-current signoff clean
+.PHONY: all setup netlists stimulus layout test sweep cell-current crossings signoff clean
 
-all: netlists stimulus
+all: netlists stimulus layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,15 @@ netlists: $(NETLISTS)
 build/spice/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# Column layout: bitcell10t, precharge and the sixteen-row column
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/column.mag
+
+build/layout/column.mag: layout/column.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@test -s $@
 
 # Pin stimulus and schedules of the whole-circuit benches

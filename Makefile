@@ -10,7 +10,7 @@ CELLS := bitcell10t precharge wl_driver write_driver sample_switch dac_switch co
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 STIMULI := function dotproduct latency power standby ripple
 
-.PHONY: all setup netlists stimulus layout test sweep cell-current crossings signoff clean
+.PHONY: all setup netlists stimulus layout layout-png test sweep cell-current crossings signoff clean
 
 all: netlists stimulus layout
 
@@ -30,6 +30,12 @@ build/layout/column.mag: layout/column.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@test -s $@
+
+# Picture of the drawn column for the docs
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout-png: layout
+	$(SIGNOFF) extract signoff/column.toml column
+	$(PYTHON_EXE) layout/plot_layout.py build/extracted/column.gds doc/figures/column_layout.png
 
 # Pin stimulus and schedules of the whole-circuit benches
 stimulus: $(STIMULI:%=build/stimulus/%.json)
@@ -57,6 +63,13 @@ cell-current: netlists
 	@for corner in tt ss ff sf fs; do $(SIGNOFF) sim $(CONFIG) cell_current --corner $$corner | head -1; done
 	@for corner in sf ff; do $(SIGNOFF) sim $(CONFIG) cell_current --corner $$corner --at vdd=1.62 | head -1; done
 	@$(SIGNOFF) sim $(CONFIG) cell_spread --corner tt --samples 5 | head -1
+
+# Block benches at the crossings of the specification's ranges; too long for CI
+CROSSINGS := ss_cold_high ff_hot_low ff_rc_high ss_rc_low sf_cold_low fs_hot_high
+CROSSING_BENCHES := cell_current write_ratio access lsb cdac comparator rail hold
+crossings: netlists
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner | head -1; done; done
 
 signoff: setup all cosim
 	$(SIGNOFF) run $(CONFIG)

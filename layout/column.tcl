@@ -12,14 +12,14 @@ cd $out
 # Device sizes, as in the schematics (um)
 set access_l 10.0
 set access_w 0.42
-set load_l 5.0
+set load_l 8.0
 set load_w 0.42
-set diode_l 10.0
+set diode_l 2.0
 set diode_w 0.42
 set driver_w 1.0
 set driver_l 1.0
-set foot_w 4.0
-set foot_l 0.15
+set foot_w 0.42
+set foot_l 6.0
 
 # Source and drain length beyond a gate, room for one contact
 set sd 0.36
@@ -28,7 +28,7 @@ set sd 0.36
 set width 13.80
 set axis [expr {$width / 2.0}]
 set bottom 0.40
-set long_l [expr {max($access_l, $diode_l)}]
+set long_l [expr {max($access_l, $load_l)}]
 set height [expr {$bottom + 2 * $sd + $long_l + 0.40}]
 set top [expr {$bottom + 2 * $sd + $long_l}]
 
@@ -58,11 +58,14 @@ proc port_um {name layer x0 y0 x1 y1} {
 }
 
 # Vertical transistor: channel along y, gate band across the strip
-proc strip_fet {diff x w y0 l side} {
+proc strip_fet {diff x w y0 l side {channel ""}} {
     global sd
     set y1 [expr {$y0 + 2 * $sd + $l}]
     paint_um $diff $x $y0 [expr {$x + $w}] $y1 $side
     paint_um poly [expr {$x - 0.13}] [expr {$y0 + $sd}] [expr {$x + $w + 0.13}] [expr {$y0 + $sd + $l}] $side
+    if {$channel ne ""} {
+        paint_um $channel $x [expr {$y0 + $sd}] [expr {$x + $w}] [expr {$y0 + $sd + $l}] $side
+    }
     return $y1
 }
 
@@ -93,14 +96,12 @@ proc cell_half {side pad_y stub_y} {
     paint_um li 3.52 [expr {$pad_y - 0.085}] 3.85 [expr {$pad_y + 0.085}] $side
     contact_um mcon 3.685 $pad_y $side
 
-    # divider foot, laid across: source left, drain right, gate on the wordline
-    set foot_x 2.40
-    set foot_y 3.00
-    set foot_gate [expr {$foot_x + $sd}]
-    paint_um ndiff $foot_x $foot_y [expr {$foot_gate + $foot_l + $sd}] [expr {$foot_y + $foot_w}] $side
-    paint_um poly $foot_gate [expr {$foot_y - 0.13}] [expr {$foot_gate + $foot_l}] 8.15 $side
-    contact_um ndc 2.575 3.30 $side
-    contact_um ndc [expr {$foot_gate + $foot_l + 0.18}] 5.10 $side
+    # divider foot above the driver, gate on the wordline, drain to the divider node at the top
+    set foot_y 3.155
+    set foot_top [strip_fet ndiff $driver_x $foot_w $foot_y $foot_l $side]
+    set foot_mid [expr {$driver_x + $foot_w / 2}]
+    contact_um ndc $foot_mid [expr {$foot_y + 0.145}] $side
+    contact_um ndc $foot_mid [expr {$foot_top - 0.145}] $side
 
     # stored node along the bottom, with a stub up to its crossing line
     paint_um li 1.145 [expr {$contact_low - 0.085}] 4.675 [expr {$contact_low + 0.085}] $side
@@ -108,7 +109,7 @@ proc cell_half {side pad_y stub_y} {
     contact_um mcon 1.935 $stub_y $side
 
     # VSS: driver and foot sources to the substrate tap
-    paint_um li 2.41 [expr {$driver_top - 0.23}] 2.74 3.385 $side
+    paint_um li 2.41 [expr {$driver_top - 0.23}] 2.78 3.385 $side
     paint_um li 0.185 3.215 2.70 3.385 $side
     paint_um psd 0.10 3.00 0.60 3.60 $side
     contact_um psc 0.35 3.30 $side
@@ -117,10 +118,10 @@ proc cell_half {side pad_y stub_y} {
     paint_um m2 0.0 0.0 0.40 $height $side
 
     # wordline: access and foot gates joined in poly, up to metal 1
-    paint_um poly [expr {$access_x + $access_w + 0.12}] 7.85 [expr {$foot_gate + $foot_l}] 8.15 $side
-    contact_um pc 2.285 8.0 $side
-    paint_um li 2.12 7.915 2.45 8.085 $side
-    contact_um mcon 2.285 8.0 $side
+    paint_um poly [expr {$access_x + $access_w + 0.12}] 7.85 [expr {$driver_x - 0.12}] 8.15 $side
+    contact_um pc 1.96 8.0 $side
+    paint_um li 1.795 7.915 2.125 8.085 $side
+    contact_um mcon 1.96 8.0 $side
 
     # bitline: access drain up to metal 2
     paint_um li 1.145 [expr {$contact_high - 0.085}] 1.475 [expr {$contact_high + 0.085}] $side
@@ -129,32 +130,37 @@ proc cell_half {side pad_y stub_y} {
     paint_um v1 1.28 [expr {$contact_high - 0.13}] 1.54 [expr {$contact_high + 0.13}] $side
     paint_um m2 1.22 0.0 1.60 $height $side
 
-    # n-well with the load and the divider diode
+    # n-well with the low-Vt load and the divider diode
     paint_um nwell 3.80 0.0 $axis $height $side
     set load_x 4.30
-    set load_top [strip_fet pdiff $load_x $load_w $bottom $load_l $side]
+    set load_top [strip_fet pdiff $load_x $load_w $bottom $load_l $side pfetlvt]
     contact_um pdc 4.51 $contact_low $side
     contact_um pdc 4.51 [expr {$load_top - 0.145}] $side
     set diode_x 5.60
-    strip_fet pdiff $diode_x $diode_w $bottom $diode_l $side
+    set diode_top [strip_fet pdiff $diode_x $diode_w $bottom $diode_l $side]
     contact_um pdc 5.81 $contact_low $side
-    contact_um pdc 5.81 $contact_high $side
+    contact_um pdc 5.81 [expr {$diode_top - 0.145}] $side
 
-    # divider node: load gate, diode gate and drain, foot drain
-    paint_um poly 4.85 4.935 5.47 5.265 $side
-    contact_um pc 5.16 5.10 $side
-    paint_um li 4.995 5.015 5.325 5.185 $side
-    paint_um li 2.925 5.015 5.245 5.185 $side
-    paint_um li 5.075 [expr {$contact_low - 0.085}] 5.245 5.185 $side
+    # divider node: foot drain down the side of the n-well to the load and diode gates and the diode drain
+    set foot_drain [expr {$foot_top - 0.145}]
+    paint_um li [expr {$foot_mid - 0.165}] [expr {$foot_drain - 0.085}] 3.27 [expr {$foot_drain + 0.085}] $side
+    paint_um li 3.10 2.00 3.27 [expr {$foot_drain + 0.085}] $side
+    paint_um li 3.10 2.00 5.325 2.17 $side
+    paint_um poly 4.85 1.92 5.47 2.25 $side
+    contact_um pc 5.16 2.085 $side
+    paint_um li 5.075 [expr {$contact_low - 0.085}] 5.245 2.17 $side
     paint_um li 5.075 [expr {$contact_low - 0.085}] 5.975 [expr {$contact_low + 0.085}] $side
 
     # VDD: load and diode sources, n-well tap, up to metal 2 on the axis
     set load_source [expr {$load_top - 0.145}]
+    set diode_source [expr {$diode_top - 0.145}]
     paint_um li 4.345 [expr {$load_source - 0.085}] $axis [expr {$load_source + 0.085}] $side
+    paint_um li 5.645 [expr {$diode_source - 0.085}] $axis [expr {$diode_source + 0.085}] $side
+    paint_um li [expr {$axis - 0.20}] [expr {$diode_source - 0.085}] $axis 4.30 $side
     paint_um li 5.645 [expr {$contact_high - 0.085}] $axis [expr {$contact_high + 0.085}] $side
     paint_um nsd 6.40 [expr {$contact_high - 0.29}] $axis [expr {$contact_high + 0.25}] $side
     contact_um nsc 6.585 $contact_high $side
-    foreach y [list $load_source $contact_high] {
+    foreach y [list 4.13 $load_source $contact_high] {
         contact_um mcon $axis $y $side
         paint_um m1 [expr {$axis - 0.20}] [expr {$y - 0.175}] $axis [expr {$y + 0.175}] $side
         paint_um v1 [expr {$axis - 0.13}] [expr {$y - 0.13}] $axis [expr {$y + 0.13}] $side

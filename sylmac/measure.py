@@ -188,6 +188,27 @@ def average_current_ua(waves, window_ns, sources):
     return 1e6 * sum(window_mean(time, -branch(waves, source), window_ns) for source in sources)
 
 
+POWER_PHASES = (("c0_high", 0.0, 10.0), ("evaluation", 10.0, 30.0), ("after_wordlines", 30.0, 40.0),
+                ("conversion", 40.0, 200.0))
+
+
+def phase_charges_pc(waves, conversions, source="vdd"):
+    """Charge drawn from one source in each phase of the conversion, averaged over the conversions.
+
+    The phases are offsets in ns from the conversion's C0 rising edge.
+    """
+    time = waves.time * 1e9
+    current = -branch(waves, source)
+    charges = {}
+    for name, begin, end in POWER_PHASES:
+        total = 0.0
+        for conversion in conversions:
+            window = (conversion["start_ns"] + begin, conversion["start_ns"] + end)
+            total += window_mean(time, current, window) * (end - begin)
+        charges[name] = 1e3 * total / len(conversions)
+    return charges
+
+
 def sampled_differences(waves, conversions, delay_ns=8.0, prefix=""):
     """V(TOPP) - V(TOPN) a fixed time after each SAMPLE opening."""
     time = waves.time * 1e9
@@ -310,7 +331,12 @@ def run(bench, folder, schedule_path, vdd):
         decode_codes(waves, vdd, conversions)
         window = (conversions[0]["start_ns"], conversions[-1]["start_ns"] + 10 * schedule["period_ns"])
         supplies = {"vdd": "vdd", "vvwl": "vwl_src", "vvref": "vref_src"}
-        return {"analog_uw": average_power_uw(waves, window, supplies)}
+        figures = {"analog_uw": average_power_uw(waves, window, supplies)}
+        for source, node in supplies.items():
+            figures[f"{node.removesuffix('_src')}_uw"] = average_power_uw(waves, window, {source: node})
+        for phase, charge in phase_charges_pc(waves, conversions).items():
+            figures[f"vdd_{phase}_pc"] = charge
+        return figures
     if bench == "standby":
         codes = decode_codes(waves, vdd, conversions)
         pause_end = conversions[0]["start_ns"] - 2 * schedule["period_ns"]

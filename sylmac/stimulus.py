@@ -201,13 +201,30 @@ def latency_program():
     return program
 
 
-def power_program(seed=5):
+POWER_PATTERNS = ("all_plus", "all_minus", "checkerboard", "random_all", "random_half")
+
+
+def power_program(pattern="checkerboard", seed=5):
+    # Every input active by default, because the selected cells' dividers draw most of the supply
     generator = random.Random(seed)
     program = Program()
+    if pattern not in POWER_PATTERNS:
+        raise ValueError(f"unknown power pattern {pattern}")
     for row in range(16):
-        program.write(row, generator.choice((-1, 1)))
+        if pattern == "all_plus":
+            weight = 1
+        elif pattern == "all_minus":
+            weight = -1
+        elif pattern == "checkerboard":
+            weight = checkerboard(row)
+        else:
+            weight = generator.choice((-1, 1))
+        program.write(row, weight)
     for _ in range(8):
-        program.convert([row for row in range(16) if generator.random() < 0.5])
+        if pattern == "random_half":
+            program.convert([row for row in range(16) if generator.random() < 0.5])
+        else:
+            program.convert(list(range(16)))
     return program
 
 

@@ -171,6 +171,39 @@ def test_power_window_outside_run_fails(tmp_path):
         measure.average_power_uw(rawfile.read(path), (50.0, 150.0), {"vdd": "vdd"})
 
 
+def test_phase_charges_known_answer(tmp_path):
+    # 10 uA during C0 high and 2 uA elsewhere, two conversions of 200 ns
+    time = np.arange(0, 410, 0.05) * 1e-9
+    high = ((time % 200e-9) < 10e-9)
+    current = -np.where(high, 10e-6, 2e-6)
+    path = write_raw(tmp_path / "power.raw", ["time", "vdd", "vdd#branch"],
+                     [time, np.full_like(time, VDD), current])
+    conversions = [{"start_ns": 0.0}, {"start_ns": 200.0}]
+    charges = measure.phase_charges_pc(rawfile.read(path), conversions)
+    assert charges["c0_high"] == pytest.approx(0.1, rel=1e-2)
+    assert charges["evaluation"] == pytest.approx(0.04, rel=1e-2)
+    assert charges["after_wordlines"] == pytest.approx(0.02, rel=1e-2)
+    assert charges["conversion"] == pytest.approx(0.32, rel=1e-2)
+
+
+def test_phase_charges_need_the_source(tmp_path):
+    time = np.arange(0, 400, 0.5) * 1e-9
+    path = write_raw(tmp_path / "power.raw", ["time", "vdd"], [time, np.full_like(time, VDD)])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_charges_pc(rawfile.read(path), [{"start_ns": 0.0}])
+
+
+def test_power_patterns_select_every_row():
+    for pattern in stimulus.POWER_PATTERNS:
+        program = stimulus.power_program(pattern)
+        assert len(program.conversions) == 8
+        rows = [len(conversion["rows"]) for conversion in program.conversions]
+        assert rows == [16] * 8 if pattern != "random_half" else max(rows) < 16
+    assert [c["s"] for c in stimulus.power_program("all_minus").conversions] == [-16] * 8
+    with pytest.raises(ValueError):
+        stimulus.power_program("none")
+
+
 # Sampled differences and ripple
 
 def test_swapping_lines_flips_the_sign(tmp_path):

@@ -29,37 +29,37 @@ C {devices/lab_pin.sym} 580 250 0 0 {name=l_MN2_g sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l_MN2_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l_MN2_b sig_type=std_logic lab=VSS}
 T {matches MN1} 660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MP1 W=0.42 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=MP1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l_MP1_d sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l_MP1_g sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l_MP1_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l_MP1_b sig_type=std_logic lab=VDD}
-T {load: twice MD1, about 1 uA with the row selected, pA in hold} 60 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=MP2 W=0.42 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {load, low Vt: 2 uA halfway through a write; in hold it carries 100x the diode's current} 60 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -250 0 0 {name=MP2 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -220 0 1 {name=l_MP2_d sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l_MP2_g sig_type=std_logic lab=VB2}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l_MP2_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l_MP2_b sig_type=std_logic lab=VDD}
 T {matches MP1} 660 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -250 0 0 {name=MD1 W=0.42 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -250 0 0 {name=MD1 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -220 0 1 {name=l_MD1_d sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} -520 -250 0 0 {name=l_MD1_g sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} -480 -280 0 1 {name=l_MD1_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -480 -250 0 1 {name=l_MD1_b sig_type=std_logic lab=VDD}
-T {divider top: long diode caps the load current} -440 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MD2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {divider top: short diode, so the load gate is back within ns after the wordline falls} -440 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MD2 W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -30 0 1 {name=l_MD2_d sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} -520 0 0 0 {name=l_MD2_g sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} -480 30 0 1 {name=l_MD2_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -480 0 0 1 {name=l_MD2_b sig_type=std_logic lab=VSS}
-T {divider foot on WL: its leakage sets the hold current, 20x the driver's} -440 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -250 0 0 {name=MD3 W=0.42 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {divider foot on WL: long, so 0.7 uA at VWL leaves the load gate near 0.6 V, 9 uA at VDD pulls it low} -440 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -250 0 0 {name=MD3 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -220 0 1 {name=l_MD3_d sig_type=std_logic lab=VB2}
 C {devices/lab_pin.sym} 1080 -250 0 0 {name=l_MD3_g sig_type=std_logic lab=VB2}
 C {devices/lab_pin.sym} 1120 -280 0 1 {name=l_MD3_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=l_MD3_b sig_type=std_logic lab=VDD}
 T {as MD1} 1160 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MD4 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MD4 W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l_MD4_d sig_type=std_logic lab=VB2}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l_MD4_g sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l_MD4_s sig_type=std_logic lab=VSS}

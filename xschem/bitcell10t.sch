@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 20 -220 0 1 {name=l_MP1_d sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l_MP1_g sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l_MP1_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l_MP1_b sig_type=std_logic lab=VDD}
-T {load, low Vt: 2 uA halfway through a write; in hold it carries 100x the diode's current} 60 -260 0 0 0.2 0.2 {}
+T {load, low Vt: 2 uA halfway through a write; in hold it carries 300x the diode current or more} 60 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -250 0 0 {name=MP2 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -220 0 1 {name=l_MP2_d sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l_MP2_g sig_type=std_logic lab=VB2}

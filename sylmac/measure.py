@@ -119,6 +119,29 @@ def dotproduct_figures(codes, conversions):
     return {"code_error_max": max(errors), "sign_errors": signs, "monotonic_errors": falls}
 
 
+def sign_figures(codes, conversions):
+    """Wrong signs over single-row reads of s = +1 and s = -1; a zero code is wrong."""
+    values = [conversion["s"] for conversion in conversions]
+    if sorted(set(values)) != [-1, 1] or any(len(conversion["rows"]) != 1 for conversion in conversions):
+        raise MeasureError("the sign run must read s = +1 and s = -1, each from one row")
+    errors = sum(1 for code, s in zip(codes, values) if code * s <= 0)
+    return {"sign_errors": errors}
+
+
+def smallest_input_mv(waves, conversions, vdd, prefix="xdut.", lead_ns=0.3):
+    """Smallest |V(TOPP) - V(TOPN)| just before any comparator strobe inside the conversions."""
+    time = waves.time * 1e9
+    difference = vector(waves, prefix + "topp") - vector(waves, prefix + "topn")
+    strobes = crossings(time, vector(waves, prefix + "cmp_clk"), vdd / 2, rising=True)
+    inputs = []
+    for conversion in conversions:
+        inside = [strobe for strobe in strobes if conversion["sample_ns"] < strobe < conversion["done_ns"]]
+        if len(inside) != CODE_BITS:
+            raise MeasureError(f"{len(inside)} strobes in the conversion at {conversion['start_ns']:.0f} ns")
+        inputs += [abs(float(np.interp(strobe - lead_ns, time, difference))) for strobe in inside]
+    return 1000 * min(inputs)
+
+
 def vwl_droop_mv(waves, conversions):
     """Largest VWL drop at the start of evaluation against its value just before the wordlines rise."""
     time = waves.time * 1e9
@@ -299,6 +322,12 @@ def run(bench, folder, schedule_path, vdd):
         figures = dotproduct_figures(codes, conversions)
         figures["vwl_droop_mv"] = vwl_droop_mv(waves, conversions)
         print("codes: " + " ".join(f"{c['s']}:{code}" for c, code in zip(conversions, codes)))
+        return figures
+    if bench == "sign_mismatch":
+        codes = decode_codes(waves, vdd, conversions)
+        print("codes: " + " ".join(f"{c['s']}:{code}" for c, code in zip(conversions, codes)))
+        figures = sign_figures(codes, conversions)
+        figures["smallest_input_mv"] = smallest_input_mv(waves, conversions, vdd)
         return figures
     if bench == "latency":
         decode_codes(waves, vdd, conversions)

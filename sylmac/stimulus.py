@@ -13,6 +13,7 @@ DONE_CYCLE = 8
 RIPPLE_V = 0.1
 RIPPLE_PERIOD_NS = 50.0
 RIPPLE_EDGE_NS = 0.5
+CODE_HOLD_NS = 10.0
 
 INPUTS = ["RST_N", "START", "WE", "WDIN"] + [f"WADDR{bit}" for bit in range(4)] + [f"X{row}" for row in range(16)]
 
@@ -241,6 +242,22 @@ def ripple_program():
     return program
 
 
+class _EndAtLastCode(Program):
+    def stop_ns(self):
+        return self.conversions[-1]["done_ns"] + CODE_HOLD_NS
+
+
+def sign_mismatch_program():
+    # One row each for s = +1 and s = -1, the highest common mode at the sign decision.
+    # The run ends once the second code is out, because the mismatch row runs it many times.
+    program = _EndAtLastCode(reset_cycles=1, lead_cycles=0)
+    program.write(0, 1)
+    program.write(1, -1)
+    program.convert([0])
+    program.convert([1])
+    return program
+
+
 PROGRAMS = {
     "function": function_program,
     "dotproduct": dotproduct_program,
@@ -248,6 +265,7 @@ PROGRAMS = {
     "power": power_program,
     "standby": standby_program,
     "ripple": ripple_program,
+    "sign_mismatch": sign_mismatch_program,
 }
 
 

@@ -326,3 +326,57 @@ def test_ripple_without_clean_repetition_fails():
     conversions = [{"s": 0, "ripple_phase_ns": 0.0}]
     with pytest.raises(measure.MeasureError, match="clean repetition"):
         measure.ripple_groups(conversions, [0.0])
+
+
+# Sign under mismatch
+
+def sign_conversions():
+    return [dict(conversion, rows=[index]) for index, conversion in enumerate(conversions_for([1, -1]))]
+
+
+def test_sign_run_known_answer_and_swapped_sign():
+    conversions = sign_conversions()
+    assert measure.sign_figures([1, -1], conversions)["sign_errors"] == 0
+    assert measure.sign_figures([-1, 1], conversions)["sign_errors"] == 2
+    assert measure.sign_figures([0, -1], conversions)["sign_errors"] == 1
+    assert measure.sign_figures([1, 0], conversions)["sign_errors"] == 1
+
+
+def test_sign_run_of_other_values_fails():
+    with pytest.raises(measure.MeasureError, match="s = \\+1 and s = -1"):
+        measure.sign_figures([2, -1], conversions_for([2, -1], [[0, 1], [2]]))
+    with pytest.raises(measure.MeasureError, match="s = \\+1 and s = -1"):
+        measure.sign_figures([1, 1], conversions_for([1, 1], [[0], [2]]))
+
+
+def strobe_waves(tmp_path, inputs_mv, strobes_ns):
+    """TOPP - TOPN stepping to each input 5 ns ahead of its strobe, TOPN at 1.7 V."""
+    time = np.arange(0, 700, 0.05) * 1e-9
+    topn = np.full_like(time, 1.7)
+    topp = topn.copy()
+    strobe = np.zeros_like(time)
+    for value, at in zip(inputs_mv, strobes_ns):
+        topp = np.where(time > (at - 5) * 1e-9, 1.7 + value / 1000, topp)
+        strobe += step(time, at * 1e-9) - step(time, (at + 10) * 1e-9)
+    path = write_raw(tmp_path / "strobes.raw", ["time", "xdut.topp", "xdut.topn", "xdut.cmp_clk"],
+                     [time, topp, topn, strobe])
+    return rawfile.read(path)
+
+
+def test_smallest_input_known_answer_in_both_orders(tmp_path):
+    conversions = conversions_for([1, -1])
+    strobes = [conversion["start_ns"] + 60 + 20 * k for conversion in conversions for k in range(5)]
+    inputs = [30.0, -150.0, 40.0, -20.0, 9.0, -9.5, 170.0, 90.0, 50.0, 30.0]
+    assert measure.smallest_input_mv(strobe_waves(tmp_path, inputs, strobes), conversions, VDD) \
+        == pytest.approx(9.0, abs=0.01)
+    swapped = inputs[5:] + inputs[:5]
+    assert measure.smallest_input_mv(strobe_waves(tmp_path, swapped, strobes), conversions, VDD) \
+        == pytest.approx(9.0, abs=0.01)
+
+
+def test_smallest_input_with_missing_strobe_fails(tmp_path):
+    conversions = conversions_for([1, -1])
+    strobes = [conversion["start_ns"] + 60 + 20 * k for conversion in conversions for k in range(5)][:-1]
+    waves = strobe_waves(tmp_path, [10.0] * 9, strobes)
+    with pytest.raises(measure.MeasureError, match="4 strobes"):
+        measure.smallest_input_mv(waves, conversions, VDD)

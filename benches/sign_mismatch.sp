@@ -1,0 +1,13 @@
+* Sign of s = +1 and s = -1 from one active row under mismatch
+
+.include $ROOT/benches/include/sylmac_bench.spice
+.include $ROOT/build/stimulus/sign_mismatch.spice
+
+.tran 1n {tstop}
+
+.control
+save done code0 code1 code2 code3 code4 xdut.topp xdut.topn xdut.cmp_clk
+run
+write sign_mismatch.raw done code0 code1 code2 code3 code4 xdut.topp xdut.topn xdut.cmp_clk
+.endc
+.end

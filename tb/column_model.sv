@@ -21,7 +21,8 @@ module column_model (
     // Stored weights (+1, -1, or 0 before the first write)
     int weight [16];
 
-    // Bitline difference and the held top-plate difference, in half LSB
+    // Bitline difference and the held top-plate difference, in quarter LSB
+    // The offset plate is a quarter unit and the bit-3 groups are 7.5 units on TOPP and 8.5 on TOPN.
     int  line_diff;
     int  held_diff;
     bit  evaluating;
@@ -67,7 +68,7 @@ module column_model (
         if (PRE_N === 1'b1) begin
             evaluating = 1;
             evaluated  = 0;
-            line_diff  = 2 * row_sum(RWL_EN);
+            line_diff  = 4 * row_sum(RWL_EN);
         end else begin
             evaluating = 0;
             evaluated  = 0;
@@ -94,8 +95,8 @@ module column_model (
         if (SAMPLE !== 1'b0)
             hazard("comparator clocked while SAMPLE is closed");
         residue = held_diff + (DOFS ? 1 : 0)
-                - 2 * (8 * DACP[3] + 4 * DACP[2] + 2 * DACP[1] + DACP[0])
-                + 2 * (8 * DACN[3] + 4 * DACN[2] + 2 * DACN[1] + DACN[0]);
+                - (30 * DACP[3] + 16 * DACP[2] + 8 * DACP[1] + 4 * DACP[0])
+                + (34 * DACN[3] + 16 * DACN[2] + 8 * DACN[1] + 4 * DACN[0]);
         #1;
         if (^{DACP, DACN, DOFS} === 1'bx || residue == 0) begin
             CMPP = 1'bx;

@@ -54,9 +54,9 @@ module sar_control_tb;
         return sum;
     endfunction
 
-    // Code of the specification: floor(s + 0.5), clipped to the 5-bit range
+    // Code at typical: s itself, clipped to the 5-bit range
     function automatic logic [4:0] ideal_code(input int s);
-        int value = $rtoi($floor(s + 0.5));
+        int value = s;
         if (value > 15)
             value = 15;
         if (value < -16)
@@ -70,13 +70,16 @@ module sar_control_tb;
             $display("sar_control_tb: FAIL at %0.3f ns: %s", $realtime, what);
     endtask
 
-    // Plan the decisions of a conversion by monotonic switching, in half LSB
+    // Plan the decisions of a conversion by monotonic switching, in quarter LSB
+    // The sign decision sees a quarter LSB of offset, and the unequal bit-3 groups add half an LSB after it.
     task automatic plan_conversion(input logic [15:0] rows);
-        int residue = 2 * dot(rows) + 1;
+        int residue = 4 * dot(rows) + 1;
         for (int k = 3; k <= 7; k++) begin
             decision[k] = residue > 0;
-            if (k <= 6)
-                residue += (decision[k] ? -2 : 2) * (1 << (6 - k));
+            if (k == 3)
+                residue += decision[k] ? -30 : 34;
+            else if (k <= 6)
+                residue += (decision[k] ? -4 : 4) * (1 << (6 - k));
         end
         planned_code = {~decision[3], decision[4], decision[5], decision[6], decision[7]};
         if (planned_code !== ideal_code(dot(rows)))

@@ -24,26 +24,29 @@ Xcblb blb 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 
 * Control drivers
 * Keep the 20 ns schedule of the sequencer. SAMPLE opens 10 ns after the
-* evaluation ends, DOFS follows, then one DAC group moves per cycle.
+* evaluation ends, DOFS follows, then one DAC group moves per cycle. The N
+* bit-3 group moves last, 10 ns before the write, to show both MSB groups.
 Vsample sample_in 0 pulse({vdd} 0 40n {edge} {edge} 300n 600n)
 Vdofs dofs_in 0 pulse(0 {vdd} 50n {edge} {edge} 300n 600n)
 Vdacp3 dacp3_in 0 pulse(0 {vdd} 70n {edge} {edge} 300n 600n)
 Vdacn2 dacn2_in 0 pulse(0 {vdd} 90n {edge} {edge} 300n 600n)
 Vdacp1 dacp1_in 0 pulse(0 {vdd} 110n {edge} {edge} 300n 600n)
 Vdacn0 dacn0_in 0 pulse(0 {vdd} 130n {edge} {edge} 300n 600n)
+Vdacn3 dacn3_in 0 pulse(0 {vdd} 140n {edge} {edge} 300n 600n)
 Xbsample sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 Xbdofs dofs_in 0 0 vdd vdd dofs sky130_fd_sc_hd__buf_2
 Xbdacp3 dacp3_in 0 0 vdd vdd dacp3 sky130_fd_sc_hd__buf_2
 Xbdacn2 dacn2_in 0 0 vdd vdd dacn2 sky130_fd_sc_hd__buf_2
 Xbdacp1 dacp1_in 0 0 vdd vdd dacp1 sky130_fd_sc_hd__buf_2
 Xbdacn0 dacn0_in 0 0 vdd vdd dacn0 sky130_fd_sc_hd__buf_2
+Xbdacn3 dacn3_in 0 0 vdd vdd dacn3 sky130_fd_sc_hd__buf_2
 
 * Unused DAC inputs
 Xbidle 0 0 0 vdd vdd idle sky130_fd_sc_hd__buf_2
 
 * Device under test
 Xsw bl blb topp topn sample vdd 0 sample_switch
-Xdac topp topn idle dacp1 idle dacp3 dacn0 idle dacn2 idle dofs vref vdd 0 cdac
+Xdac topp topn idle dacp1 idle dacp3 dacn0 idle dacn2 dacn3 dofs vref vdd 0 cdac
 
 * Comparator input load
 Xloadp 0 topp 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -74,11 +77,16 @@ Xloadn 0 topn 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 nf=1 ad=0.696 as=0.696 pd=
 .meas tran after_p1 find par('v(topp)-v(topn)') at=120n
 .meas tran before_n0 find par('v(topp)-v(topn)') at=129.9n
 .meas tran after_n0 find par('v(topp)-v(topn)') at=140n
+.meas tran before_n3 find par('v(topp)-v(topn)') at=139.9n
+.meas tran after_n3 find par('v(topp)-v(topn)') at=149.9n
 .meas tran offset_mv param='1000*(after_ofs-before_ofs)'
 .meas tran step3_mv param='1000*(before_p3-after_p3)'
 .meas tran step2_mv param='1000*(after_n2-before_n2)'
 .meas tran step1_mv param='1000*(before_p1-after_p1)'
 .meas tran step0_mv param='1000*(after_n0-before_n0)'
+.meas tran step3n_mv param='1000*(after_n3-before_n3)'
+.meas tran msb_split_units param='(step3n_mv-step3_mv)/step0_mv'
+.meas tran offset_units param='offset_mv/step0_mv'
 .meas tran lsb_mv param='step0_mv'
 .meas tran ctop_units param='1000*vref/lsb_mv'
 

@@ -128,8 +128,8 @@ def sign_figures(codes, conversions):
     return {"sign_errors": errors}
 
 
-def smallest_input_mv(waves, conversions, vdd, prefix="xdut.", lead_ns=0.3):
-    """Smallest |V(TOPP) - V(TOPN)| just before any comparator strobe inside the conversions."""
+def strobe_inputs_mv(waves, conversions, vdd, prefix="xdut.", lead_ns=0.3):
+    """|V(TOPP) - V(TOPN)| just before each comparator strobe, one list for each conversion."""
     time = waves.time * 1e9
     difference = vector(waves, prefix + "topp") - vector(waves, prefix + "topn")
     strobes = crossings(time, vector(waves, prefix + "cmp_clk"), vdd / 2, rising=True)
@@ -138,9 +138,8 @@ def smallest_input_mv(waves, conversions, vdd, prefix="xdut.", lead_ns=0.3):
         inside = [strobe for strobe in strobes if conversion["sample_ns"] < strobe < conversion["done_ns"]]
         if len(inside) != CODE_BITS:
             raise MeasureError(f"{len(inside)} strobes in the conversion at {conversion['start_ns']:.0f} ns")
-        inputs += [abs(float(np.interp(strobe - lead_ns, time, difference))) for strobe in inside]
-    return 1000 * min(inputs)
-
+        inputs.append([1000 * abs(float(np.interp(strobe - lead_ns, time, difference))) for strobe in inside])
+    return inputs
 
 def vwl_droop_mv(waves, conversions):
     """Largest VWL drop at the start of evaluation against its value just before the wordlines rise."""
@@ -327,7 +326,11 @@ def run(bench, folder, schedule_path, vdd):
         codes = decode_codes(waves, vdd, conversions)
         print("codes: " + " ".join(f"{c['s']}:{code}" for c, code in zip(conversions, codes)))
         figures = sign_figures(codes, conversions)
-        figures["smallest_input_mv"] = smallest_input_mv(waves, conversions, vdd)
+        inputs = strobe_inputs_mv(waves, conversions, vdd)
+        figures["smallest_input_mv"] = min(min(values) for values in inputs)
+        for sign, name in ((1, "plus_one"), (-1, "minus_one")):
+            figures[f"{name}_input_mv"] = min(min(values) for values, conversion in zip(inputs, conversions)
+                                              if conversion["s"] == sign)
         return figures
     if bench == "latency":
         decode_codes(waves, vdd, conversions)

@@ -363,20 +363,20 @@ def strobe_waves(tmp_path, inputs_mv, strobes_ns):
     return rawfile.read(path)
 
 
-def test_smallest_input_known_answer_in_both_orders(tmp_path):
+def test_strobe_inputs_known_answer_in_both_orders(tmp_path):
     conversions = conversions_for([1, -1])
     strobes = [conversion["start_ns"] + 60 + 20 * k for conversion in conversions for k in range(5)]
     inputs = [30.0, -150.0, 40.0, -20.0, 9.0, -9.5, 170.0, 90.0, 50.0, 30.0]
-    assert measure.smallest_input_mv(strobe_waves(tmp_path, inputs, strobes), conversions, VDD) \
-        == pytest.approx(9.0, abs=0.01)
+    found = measure.strobe_inputs_mv(strobe_waves(tmp_path, inputs, strobes), conversions, VDD)
+    assert [min(values) for values in found] == pytest.approx([9.0, 9.5], abs=0.01)
     swapped = inputs[5:] + inputs[:5]
-    assert measure.smallest_input_mv(strobe_waves(tmp_path, swapped, strobes), conversions, VDD) \
-        == pytest.approx(9.0, abs=0.01)
+    found = measure.strobe_inputs_mv(strobe_waves(tmp_path, swapped, strobes), conversions, VDD)
+    assert [min(values) for values in found] == pytest.approx([9.5, 9.0], abs=0.01)
 
 
-def test_smallest_input_with_missing_strobe_fails(tmp_path):
+def test_strobe_inputs_with_missing_strobe_fail(tmp_path):
     conversions = conversions_for([1, -1])
     strobes = [conversion["start_ns"] + 60 + 20 * k for conversion in conversions for k in range(5)][:-1]
     waves = strobe_waves(tmp_path, [10.0] * 9, strobes)
     with pytest.raises(measure.MeasureError, match="4 strobes"):
-        measure.smallest_input_mv(waves, conversions, VDD)
+        measure.strobe_inputs_mv(waves, conversions, VDD)

@@ -25,14 +25,14 @@ Xcblb blb 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 * Control drivers
 * Keep the 20 ns schedule of the sequencer. SAMPLE opens 10 ns after the
 * evaluation ends, DOFS follows, then one DAC group moves per cycle. The N
-* bit-3 group moves last, 10 ns before the write, to show both MSB groups.
+* bit-3 group moves last, after the write, so that both bit-3 groups are measured.
 Vsample sample_in 0 pulse({vdd} 0 40n {edge} {edge} 300n 600n)
 Vdofs dofs_in 0 pulse(0 {vdd} 50n {edge} {edge} 300n 600n)
 Vdacp3 dacp3_in 0 pulse(0 {vdd} 70n {edge} {edge} 300n 600n)
 Vdacn2 dacn2_in 0 pulse(0 {vdd} 90n {edge} {edge} 300n 600n)
 Vdacp1 dacp1_in 0 pulse(0 {vdd} 110n {edge} {edge} 300n 600n)
 Vdacn0 dacn0_in 0 pulse(0 {vdd} 130n {edge} {edge} 300n 600n)
-Vdacn3 dacn3_in 0 pulse(0 {vdd} 140n {edge} {edge} 300n 600n)
+Vdacn3 dacn3_in 0 pulse(0 {vdd} 180n {edge} {edge} 300n 600n)
 Xbsample sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 Xbdofs dofs_in 0 0 vdd vdd dofs sky130_fd_sc_hd__buf_2
 Xbdacp3 dacp3_in 0 0 vdd vdd dacp3 sky130_fd_sc_hd__buf_2
@@ -52,7 +52,7 @@ Xdac topp topn idle dacp1 idle dacp3 dacn0 idle dacn2 dacn3 dofs vref vdd 0 cdac
 Xloadp 0 topp 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 Xloadn 0 topn 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
-.tran 10p 190n
+.tran 10p 200n
 
 * Figures
 * Every step is taken at the end of its half period, when the comparator strobes.
@@ -77,8 +77,8 @@ Xloadn 0 topn 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 nf=1 ad=0.696 as=0.696 pd=
 .meas tran after_p1 find par('v(topp)-v(topn)') at=120n
 .meas tran before_n0 find par('v(topp)-v(topn)') at=129.9n
 .meas tran after_n0 find par('v(topp)-v(topn)') at=140n
-.meas tran before_n3 find par('v(topp)-v(topn)') at=139.9n
-.meas tran after_n3 find par('v(topp)-v(topn)') at=149.9n
+.meas tran before_n3 find par('v(topp)-v(topn)') at=179.9n
+.meas tran after_n3 find par('v(topp)-v(topn)') at=189.9n
 .meas tran offset_mv param='1000*(after_ofs-before_ofs)'
 .meas tran step3_mv param='1000*(before_p3-after_p3)'
 .meas tran step2_mv param='1000*(after_n2-before_n2)'
@@ -102,8 +102,8 @@ Xloadn 0 topn 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 nf=1 ad=0.696 as=0.696 pd=
 
 * Write with SAMPLE open
 .meas tran before_write find par('v(topp)-v(topn)') at=149.9n
-.meas tran write_low min par('v(topp)-v(topn)') from=149.9n to=189.9n
-.meas tran write_high max par('v(topp)-v(topn)') from=149.9n to=189.9n
+.meas tran write_low min par('v(topp)-v(topn)') from=149.9n to=179.9n
+.meas tran write_high max par('v(topp)-v(topn)') from=149.9n to=179.9n
 .meas tran write_kick_mv param='1000*max(abs(write_low-before_write),abs(write_high-before_write))'
 
 .control

@@ -1,6 +1,8 @@
 # Sampling switch and capacitor DAC
 
-The sampling path copies the bitline pair onto two capacitor arrays and then resolves the code by moving their bottom plates. While SAMPLE is high, sample_switch connects BLB to TOPP and BL to TOPN, and every bottom plate sits at VREF. When SAMPLE falls, the top plates hold the line voltages. DOFS then lowers TOPN by half an LSB, so every threshold lies half an LSB from a whole count. After each comparator decision the higher side moves its next group (8, 4, 2, 1 units) from VREF to VSS, which lowers that top plate by the group's weight.
+The sampling path copies the bitline pair onto two capacitor arrays and then resolves the code by moving their bottom plates. While SAMPLE is high, sample_switch connects BLB to TOPP and BL to TOPN, and every bottom plate sits at VREF. When SAMPLE falls, the top plates hold the line voltages. DOFS then lowers TOPN by a quarter LSB, so the sign decision sees s + 0.25. After each comparator decision the higher side moves its next group from VREF to VSS, which lowers that top plate by the group's weight. The bit-3 groups are unequal, 7.5 units on TOPP and 8.5 units on TOPN, so whichever side moves after the sign decision, the difference gains another half LSB. The later decisions therefore see s + 0.75, and the groups of bits 2 to 0 (4, 2, 1 units) are equal on both sides.
+
+The split keeps both single-row values away from their thresholds. With code gain g at a corner, s = -1 is decided by the sign comparison with a margin of (g - 0.25) LSB, and s = +1 by the last comparison with a margin of (g - 0.25) LSB as well. With one offset of half an LSB both margins were (g - 0.5) LSB. With a gain of exactly one the code is s for every s except +16, which gives 15, and the quarter LSB keeps s = 0 off a tie. In the whole circuit at tt the codes of s = +5 to +14 read one high (dotproduct, tt, schematic), because there the sampled difference lies 0.25 to 0.5 LSB above s DAC units, which the half-LSB offset used to absorb. The code error stays within the specification's limit of one code.
 
 A group of n units moves the differential top-plate voltage by n x VREF x Cu / C(top), where C(top) is the whole held top-plate node. With VREF = 0.256 V the typical step is 15.11 mV per unit. VREF must be set so that this step equals the column's typical LSB, using VREF = LSB x C(top) / Cu.
 
@@ -45,20 +47,20 @@ One cell serves every group. It is sized for the 8-unit group (0.225 pF), and th
 
 Every capacitor is its own sky130_fd_pr__cap_mim_m3_1 instance, with c0 (the top plate) on TOPP or TOPN. The unit Cu is W = L = 3.6 um, which is 28.1 fF in the kit model at typical. Each group shares one dac_switch.
 
-| Group | Units per side | Plate (um) | Control on TOPP | Control on TOPN |
+| Group | Units on TOPP | Units on TOPN | Control on TOPP | Control on TOPN |
 |---|---|---|---|---|
-| Bit 3 | 8 | 3.6 x 3.6 | DACP3 | DACN3 |
-| Bit 2 | 4 | 3.6 x 3.6 | DACP2 | DACN2 |
-| Bit 1 | 2 | 3.6 x 3.6 | DACP1 | DACN1 |
-| Bit 0 | 1 | 3.6 x 3.6 | DACP0 | DACN0 |
-| Dummy | 1 | 3.6 x 3.6 | tied to VSS | tied to VSS |
-| Offset | 0.5 | 2.5 x 2.5 | tied to VSS | DOFS |
+| Bit 3 | 7.5 | 8.5 | DACP3 | DACN3 |
+| Bit 2 | 4 | 4 | DACP2 | DACN2 |
+| Bit 1 | 2 | 2 | DACP1 | DACN1 |
+| Bit 0 | 1 | 1 | DACP0 | DACN0 |
+| Dummy | 1.75 | 0.75 | tied to VSS | tied to VSS |
+| Offset | 0.25 | 0.25 | tied to VSS | DOFS |
 
-The dummy unit and the offset twin on TOPP are never switched. They keep their bottom plates at VREF through their own dac_switch, so both top plates see the same capacitance and switch diffusion. C(top) is 16.95 Cu (477 fF) at typical. The array gives 16.5 Cu, and the comparator load and switch diffusions add the rest.
+A unit is a 3.6 x 3.6 um plate, a half unit a 2.5 x 2.5 um plate and a quarter unit a 1.7 x 1.7 um plate. Each side holds 15 units, two half units and two quarter units, so both top plates see the same capacitance and the same edge effects at every corner. The dummies and the offset twin on TOPP are never switched. They keep their bottom plates at VREF through their own dac_switch, so both top plates also see the same switch diffusion. C(top) is 16.93 Cu (476 fF) at typical. The array gives 16.5 Cu, and the comparator load and switch diffusions add the rest.
 
 ### VREF decoupling
 
-The reference reaches the IP through 200 ohm. Inside a conversion the largest draw comes at the 8-unit step, when the 8.5 units still at VREF on that side follow their top plate down by 8 LSB and pull about 29 fC from VREF. The decoupling capacitor was sized to keep this peak below one LSB on VREF (at least 2 pF), while 200 ohm times the capacitance stays under a twentieth of the 10 ns half period. Three MIM plates of 20 x 20 um give 2.44 pF and a recovery time constant of 0.49 ns. A MIM capacitor is used because VREF lies below the nfet threshold, so an nfet gate capacitor would be depleted. The reset before evaluation draws more (up to about 0.11 pC) but recovers with the same time constant while precharge still holds the lines.
+The reference reaches the IP through 200 ohm. Inside a conversion the largest draw comes at the bit-3 step, when the 8 or 9 units still at VREF on that side follow their top plate down by 8.5 or 7.5 LSB and pull about 29 fC from VREF. The decoupling capacitor was sized to keep this peak below one LSB on VREF (at least 2 pF), while 200 ohm times the capacitance stays under a twentieth of the 10 ns half period. Three MIM plates of 20 x 20 um give 2.44 pF and a recovery time constant of 0.49 ns. A MIM capacitor is used because VREF lies below the nfet threshold, so an nfet gate capacitor would be depleted. The reset before evaluation draws more (up to about 0.11 pC) but recovers with the same time constant while precharge still holds the lines.
 
 ## Testbench
 
@@ -71,6 +73,7 @@ The testbench (bench cdac) drives BL and BLB through 200 ohm, each line with a 5
 | 50 | DOFS rises |
 | 70, 90, 110, 130 | DACP3, DACN2, DACP1, DACN0 rise |
 | 150 to 170 | BL is pulled to 0 V and back, as in a write, with SAMPLE open |
+| 180 | DACN3 rises, so that both bit-3 groups are measured |
 
 To run it, build the cells and start one corner:
 
@@ -85,7 +88,10 @@ signoff sim signoff/sylmac.toml cdac --corner tt
 | sampled_mv | V(TOPP) - V(TOPN) 5 ns after SAMPLE opens |
 | injection_mv | sampled_mv minus the line difference |
 | offset_mv | Change made by DOFS |
-| step3_mv to step0_mv | Change made by each group, taken 10 ns after its edge. lsb_mv is step0_mv. |
+| offset_units | offset_mv / lsb_mv |
+| step3_mv to step0_mv | Change made by each group, taken 10 ns after its edge. step3_mv is the TOPP group of 7.5 units. lsb_mv is step0_mv. |
+| step3n_mv | Change made by the TOPN bit-3 group of 8.5 units |
+| msb_split_units | (step3n_mv - step3_mv) / lsb_mv, twice the offset added after the sign decision |
 | ctop_units | C(top) / Cu, from VREF / lsb_mv |
 | settle_ns | Worst time, from the control edge at the buffer input, for a step to stay within 0.1 LSB of its final value |
 | vref_peak_mv | Largest VREF dip during the conversion |
@@ -94,27 +100,30 @@ signoff sim signoff/sylmac.toml cdac --corner tt
 
 ## Results
 
-All figures come from the schematic, without mismatch, and each corner takes about 20 s.
+All figures come from the schematic, without mismatch, with `signoff sim signoff/sylmac.toml cdac --corner CORNER`, and each corner takes about 13 s.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| track_mv | -0.018 | -0.48 | -0.001 | -0.012 | -0.044 |
-| sampled_mv | 240.7 | 240.2 | 240.9 | 240.7 | 240.7 |
-| injection_mv | 0.73 | 0.17 | 0.87 | 0.74 | 0.70 |
-| offset_mv | 7.54 | 7.72 | 7.35 | 7.54 | 7.54 |
-| step3_mv | 120.8 | 121.2 | 120.3 | 120.8 | 120.8 |
-| step2_mv | 60.43 | 60.61 | 60.22 | 60.43 | 60.42 |
-| step1_mv | 30.21 | 30.30 | 30.05 | 30.21 | 30.20 |
-| step0_mv | 15.11 | 15.15 | 15.08 | 15.11 | 15.11 |
-| ctop_units | 16.95 | 16.89 | 16.97 | 16.94 | 16.95 |
-| settle_ns | 1.33 | 1.70 | 1.06 | 1.28 | 1.40 |
-| vref_peak_mv | 6.48 | 6.47 | 6.45 | 6.52 | 6.40 |
+| track_mv | -0.019 | -0.50 | -0.001 | -0.013 | -0.047 |
+| sampled_mv | 240.7 | 240.1 | 240.9 | 240.7 | 240.7 |
+| injection_mv | 0.72 | 0.14 | 0.85 | 0.73 | 0.68 |
+| offset_mv | 3.68 | 3.87 | 3.48 | 3.68 | 3.68 |
+| offset_units | 0.243 | 0.256 | 0.230 | 0.243 | 0.243 |
+| step3_mv (TOPP, 7.5 units) | 113.3 | 113.6 | 112.9 | 113.4 | 113.3 |
+| step3n_mv (TOPN, 8.5 units) | 128.5 | 128.8 | 128.1 | 128.5 | 128.5 |
+| msb_split_units | 1.004 | 1.003 | 1.002 | 1.004 | 1.003 |
+| step2_mv | 60.48 | 60.54 | 60.40 | 60.48 | 60.47 |
+| step1_mv | 30.23 | 30.26 | 30.14 | 30.23 | 30.23 |
+| step0_mv | 15.12 | 15.13 | 15.13 | 15.12 | 15.12 |
+| ctop_units | 16.93 | 16.91 | 16.92 | 16.93 | 16.93 |
+| settle_ns | 1.29 | 1.66 | 1.03 | 1.24 | 1.37 |
+| vref_peak_mv | 6.48 | 6.49 | 6.44 | 6.53 | 6.40 |
 | vref_kick_mv | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 |
-| write_kick_mv | 0.009 | 0.001 | 0.16 | 0.030 | 0.001 |
+| write_kick_mv | 0.010 | 0.002 | 0.16 | 0.032 | 0.002 |
 
 The steps keep the 8 : 4 : 2 : 1 ratio within 0.05 % at tt, ss, sf and fs. At ff the held difference drifts by about 3.3 uV/ns through the off pfet on the BLB side, and the step figures show it as a ratio error of up to 0.4 %. Over a 100 ns hold the drift amounts to 0.35 mV (0.02 LSB). At ss the injection figure includes the 0.48 mV that is still unsettled before the opening.
 
-The same bench was run at the crossings of the supply and temperature ranges, with `--at vdd=V --at temp=T` added to the command.
+The same bench was run at the crossings of the supply and temperature ranges, with `--at vdd=V --at temp=T` added to the command. These runs and the mismatch samples below were made on the earlier array, with a half-unit offset plate and equal bit-3 groups, and were not repeated on the present one.
 
 | Corner, supply, temperature | injection_mv | offset_mv | step0_mv | settle_ns | write_kick_mv |
 |---|---|---|---|---|---|
@@ -127,7 +136,7 @@ Five mismatch samples at tt (`--samples 5`) gave injection_mv from 0.68 to 0.76,
 
 ## Limitations
 
-- The offset capacitor is 0.510 LSB at ss and 0.487 LSB at ff, because the edge bias of the high and low capacitor corners changes the small plate more than the unit.
+- The offset plate is 0.256 LSB at ss and 0.230 LSB at ff, because the edge bias of the high and low capacitor corners changes the small plate more than the unit. The half units of the bit-3 split hold 0.50 LSB within 0.5 % at every corner.
 - The bench line sources are stiff, so the top plate settles through the switch against all of C(top). In the column the bitline floats after evaluation and the top plate settles faster, which makes track_mv a pessimistic figure.
 - vref_kick_mv prints between 1e-6 and 1e-4 mV. If it is ever held to a row, list it in the bench's as_printed, because the value looks like a missing unit prefix.
 - The kit MIM model has no bottom-plate parasitic, and no wire load is placed on TOPP or TOPN. The estimated wire loads will raise C(top) and lower the step for a given VREF.

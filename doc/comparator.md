@@ -75,6 +75,27 @@ The idle current is an upper bound, because it is still falling slowly in the av
 
 With mismatch on, errors and decision_ns in the sample runs count the +-1.5 mV strobes that fall inside the offset, so they are not meaningful there.
 
+### Sign margin
+
+The offset of a comparison at the highest common mode decides the sign of single-row reads. With one active row both lines stay within about 12 mV of VDD, so s = -1 is decided by the sign comparison in C3 at the offset of the VDD row above. s = +1 is decided by the last comparison in C7, after the DAC has lowered both plates by about 0.16 V, where the offset is that of the VDD - 0.12 V row. The capacitor DAC places the sign threshold a quarter LSB and the later thresholds three quarters of an LSB below a whole count, so both values lie (g - 0.25) LSB from their thresholds, where g is the code gain of the corner (0.68 at fs and 0.69 at ss).
+
+The sign_mismatch bench writes +1 to row 0 and -1 to row 1 and converts each row alone through the whole circuit. Besides the sign errors, it prints the smallest |V(TOPP) - V(TOPN)| just before any strobe of each conversion, which is the margin before the comparator's own offset. The figures below are from the schematic, with `signoff sim signoff/sylmac.toml sign_mismatch --corner CORNER --samples N -j 2` (N = 0 for the nominal run, 16 for the mismatch run). The margin in sigma is taken against the offset rows above (tt, 30 samples), because the comparator offset was not sampled at fs or ss.
+
+| Figure | fs | ss |
+|---|---|---|
+| sign errors, 16 samples | 0 | 0 |
+| input of s = -1 at the sign decision, nominal | 9.63 mV | 8.55 mV |
+| input of s = +1 at the last decision, nominal | 8.71 mV | 8.05 mV |
+| margin of s = -1 against 3.43 mV, nominal | 2.8 sigma | 2.5 sigma |
+| margin of s = +1 against 2.48 mV, nominal | 3.5 sigma | 3.2 sigma |
+| smallest input of s = -1, 16 samples | see below | 8.10 mV (2.4 sigma) |
+| smallest input of s = +1, 16 samples | see below | 7.65 mV (3.1 sigma) |
+| smallest input of either value, 16 samples | 8.17 mV | 7.65 mV |
+
+The 16 samples at fs were run before the bench printed each value separately, so only the smallest input of either value is given there. The sample inputs include the mismatch of the cells and the capacitors, and the comparator offset comes on top.
+
+With a single offset of half an LSB the same bench at fs, 16 samples, gave smallest inputs of 3.48 to 4.53 mV (about 1.1 sigma) and read s = -1 as code 0 in samples 2 and 14.
+
 ### Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise is an estimate. The deck (comparator_noise.sp) freezes the pair where integration starts (CLK high, latch nodes at VDD, XP and XN held 0.3 V below VDD by sources that carry the drain currents). A .noise analysis gives the input-referred density from the differential drain current. A free comparator in the same deck gives the integration time, from CLK rising to DECP_N falling by 0.4 V. The density is weighted by the sinc squared of an integrate-and-dump of that length and integrated from 1 MHz to 100 GHz. Noise below 1 MHz changes more slowly than a conversion and is counted with the offset.

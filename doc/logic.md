@@ -20,7 +20,7 @@ sar_control runs the SYLMAC column from one 50 MHz clock. A conversion raises th
 | SAMPLE | out | Sampling switches closed when high |
 | CMP_CLK | out | Comparator clock, CLK gated by an enable that changes only while CLK is low. The comparator evaluates while it is high. |
 | DACP[3:0], DACN[3:0] | out | Moves the capacitor of weight 2^k on the TOPP or TOPN side from VREF to VSS |
-| DOFS | out | Moves the offset capacitor on TOPN from VREF to VSS |
+| DOFS | out | Moves the quarter-unit offset capacitor on TOPN from VREF to VSS |
 | CODE[4:0] | out | Result, valid while DONE is high |
 | DONE | out | Rises with CODE and stays high until the next accepted START or reset |
 | READY | out | Registered. High exactly when START or WE will be accepted at the next rising edge. |
@@ -45,7 +45,7 @@ A conversion takes ten cycles, C0 to C9, and each cycle starts at a rising edge.
 | C8 rise | CODE is registered and DONE rises. SAMPLE rises, PRE_N falls and DACP, DACN and DOFS return to zero. |
 | C9 | Precharge. READY is high, so a START at the end of C9 begins the next C0 (5 MS/s). |
 
-With the offset capacitor at half an LSB, the code is floor(s + 0.5) clipped to -16 to 15, where s is the dot product. For example s = +1 gives 00001, s = -1 gives 11111 and s = 16 gives 01111.
+The sign decision sees a quarter LSB of offset from DOFS, and the unequal bit-3 groups of the capacitor DAC (7.5 units on TOPP, 8.5 on TOPN) add half an LSB after it, so the later decisions see three quarters. The sequencer itself is unchanged by this, because the groups switch on the same DACP[3] and DACN[3] as before. With a gain of exactly one, as in the testbench's column model, the code is s clipped to -16 to 15, where s is the dot product. For example s = +1 gives 00001, s = -1 gives 11111 and s = 16 gives 01111.
 
 ## Write timing
 
@@ -67,7 +67,7 @@ The write driver stays on for half a cycle after the wordline falls, so that the
 | `signoff sim signoff/sylmac.toml cosim_smoke --corner tt` | Runs one write and one conversion through d_cosim in ngspice |
 | `make flow-check` | Runs the stock OpenROAD flow on sky130hd and prints `setup_slack_ns`, `hold_slack_ns` and `violations` |
 
-The testbench (tb/sar_control_tb.sv) drives sar_control against a model of the column that stores the written weights, samples s + 0.5 LSB and decides from the DAC state. A scoreboard predicts every output from the schedule above and compares all of them just after and just before every clock edge. It runs the 33 dot products from -16 to 16 with at most one write between values, 40 seeded random conversions, back-to-back conversions, START and WE refused during a conversion, WE winning over START, START refused in the idle cycle after a write, clock duty cycles of 35 % and 65 %, a stopped clock in idle, and asynchronous resets during a conversion and during a write. The model also counts physical hazards, such as a wordline high with SAMPLE open or the write driver on with SAMPLE closed, and each one is a failure.
+The testbench (tb/sar_control_tb.sv) drives sar_control against a model of the column that stores the written weights, samples the dot product in quarter LSB, adds a quarter for DOFS and decides from the DAC state with the unequal bit-3 groups. A scoreboard predicts every output from the schedule above and compares all of them just after and just before every clock edge. It runs the 33 dot products from -16 to 16 with at most one write between values, 40 seeded random conversions, back-to-back conversions, START and WE refused during a conversion, WE winning over START, START refused in the idle cycle after a write, clock duty cycles of 35 % and 65 %, a stopped clock in idle, and asynchronous resets during a conversion and during a write. The model also counts physical hazards, such as a wordline high with SAMPLE open or the write driver on with SAMPLE closed, and each one is a failure.
 
 The reset test (tb/sar_control_reset_tb.sv) holds RST_N low with every input unknown, then with START and WE high, and samples every output bit each nanosecond. It then writes, converts and resets again in the middle of a conversion. `unknown_outputs` counts the output bits that were ever X or Z after reset was first asserted.
 

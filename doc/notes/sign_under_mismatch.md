@@ -16,10 +16,12 @@ The offset is split between the sign decision and the later decisions. DOFS now 
 
 With a gain of exactly one the code is s for every s except +16. The code stays monotonic at every gain, because a value whose sign decision is negative can only give a code of -1 or below, and the quarter LSB keeps s = 0 off a tie.
 
-After the fix the same bench gave 0 sign errors in 16 samples at fs and at ss, with smallest comparator inputs of 8.17 to 9.32 mV at fs and 7.65 to 8.72 mV at ss (`signoff sim signoff/sylmac.toml sign_mismatch --corner CORNER --samples 16 -j 2`, schematic).
+After the fix the same bench gave 0 sign errors in 16 samples at fs and at ss, with smallest comparator inputs of 8.17 to 9.32 mV at fs and 7.65 to 8.60 mV at ss (`signoff sim signoff/sylmac.toml sign_mismatch --corner CORNER --samples 16 -j 2`, schematic).
+
+The later offset of three quarters costs accuracy at tt. The whole-circuit sweep (`signoff sim signoff/sylmac.toml dotproduct --corner tt`, schematic) now reads s = +5 to +14 one code high, so code_error is 1 against the specification's limit of 1, where it was 0 with the half-LSB offset. The sampled difference for those values therefore lies 0.25 to 0.5 LSB above s DAC units. Sign and monotonicity stay at 0 errors at tt and fs, the two corners that were rerun.
 
 ## Other ways considered
 
-A double-tail comparator, whose offset is set by its 20/1 input pair (about 1.1 mV), would cut the offset by a factor of three but needs a new latch stage and a new decision-time check at fs. A lower common mode for the sign decision would need a common-mode step on both plates before C3 and a second reference. Neither was built, because the split offset reached the margin with capacitors alone and no change to the sequencer.
+A double-tail comparator, whose offset is set by its 20/1 input pair (about 1.1 mV), would cut the offset by a factor of three but needs a new latch stage and a new decision-time check at fs. A lower common mode for the sign decision would need a common-mode step on both plates before C3 and a second reference. Neither was built, because the split offset needed only capacitors and no change to the sequencer.
 
-The later offset of three quarters costs accuracy at tt. The whole-circuit sweep (`signoff sim signoff/sylmac.toml dotproduct --corner tt`, schematic) now reads s = +5 to +14 one code high, so code_error is 1 against the specification's limit of 1, where it was 0 with the half-LSB offset. The sampled difference for those values therefore lies 0.25 to 0.5 LSB above s DAC units. Sign and monotonicity stay at 0 errors.
+The nominal margin of s = -1 is 2.8 sigma at fs and 2.5 sigma at ss against the 3.43 mV offset near VDD, still short of the architecture's three sigma. A smaller first offset (0.15 unit) would move it to about 3 sigma at fs, with s = 0 then 3 mV from a tie at tt. It was not tried.

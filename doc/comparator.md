@@ -88,11 +88,10 @@ The sign_mismatch bench writes +1 to row 0 and -1 to row 1 and converts each row
 | input of s = +1 at the last decision, nominal | 8.71 mV | 8.05 mV |
 | margin of s = -1 against 3.43 mV, nominal | 2.8 sigma | 2.5 sigma |
 | margin of s = +1 against 2.48 mV, nominal | 3.5 sigma | 3.2 sigma |
-| smallest input of s = -1, 16 samples | see below | 8.10 mV (2.4 sigma) |
-| smallest input of s = +1, 16 samples | see below | 7.65 mV (3.1 sigma) |
-| smallest input of either value, 16 samples | 8.17 mV | 7.65 mV |
+| smallest input of s = -1, 16 samples | 9.10 mV (2.7 sigma) | 8.10 mV (2.4 sigma) |
+| smallest input of s = +1, 16 samples | 8.17 mV (3.3 sigma) | 7.65 mV (3.1 sigma) |
 
-The 16 samples at fs were run before the bench printed each value separately, so only the smallest input of either value is given there. The sample inputs include the mismatch of the cells and the capacitors, and the comparator offset comes on top.
+The sample inputs include the mismatch of the cells and the capacitors, and the comparator offset comes on top.
 
 With a single offset of half an LSB the same bench at fs, 16 samples, gave smallest inputs of 3.48 to 4.53 mV (about 1.1 sigma) and read s = -1 as code 0 in samples 2 and 14.
 

@@ -83,13 +83,111 @@ foreach pattern 0 1 2 3
   alterparam pattern=$pattern
   reset
   run
+  * Write every probe out, so that an extracted column's renamed nets are found
+  meas tran q_start_0 find v(xcolumn.xcell0.q) at=1n
+  meas tran q_end_0 find v(xcolumn.xcell0.q) at=219n
+  meas tran q_low_0 min v(xcolumn.xcell0.q) from=1n to=219n
+  meas tran qb_start_0 find v(xcolumn.xcell0.qb) at=1n
+  meas tran qb_end_0 find v(xcolumn.xcell0.qb) at=219n
+  meas tran qb_low_0 min v(xcolumn.xcell0.qb) from=1n to=219n
+  meas tran q_start_1 find v(xcolumn.xcell1.q) at=1n
+  meas tran q_end_1 find v(xcolumn.xcell1.q) at=219n
+  meas tran q_low_1 min v(xcolumn.xcell1.q) from=1n to=219n
+  meas tran qb_start_1 find v(xcolumn.xcell1.qb) at=1n
+  meas tran qb_end_1 find v(xcolumn.xcell1.qb) at=219n
+  meas tran qb_low_1 min v(xcolumn.xcell1.qb) from=1n to=219n
+  meas tran q_start_2 find v(xcolumn.xcell2.q) at=1n
+  meas tran q_end_2 find v(xcolumn.xcell2.q) at=219n
+  meas tran q_low_2 min v(xcolumn.xcell2.q) from=1n to=219n
+  meas tran qb_start_2 find v(xcolumn.xcell2.qb) at=1n
+  meas tran qb_end_2 find v(xcolumn.xcell2.qb) at=219n
+  meas tran qb_low_2 min v(xcolumn.xcell2.qb) from=1n to=219n
+  meas tran q_start_3 find v(xcolumn.xcell3.q) at=1n
+  meas tran q_end_3 find v(xcolumn.xcell3.q) at=219n
+  meas tran q_low_3 min v(xcolumn.xcell3.q) from=1n to=219n
+  meas tran qb_start_3 find v(xcolumn.xcell3.qb) at=1n
+  meas tran qb_end_3 find v(xcolumn.xcell3.qb) at=219n
+  meas tran qb_low_3 min v(xcolumn.xcell3.qb) from=1n to=219n
+  meas tran q_start_4 find v(xcolumn.xcell4.q) at=1n
+  meas tran q_end_4 find v(xcolumn.xcell4.q) at=219n
+  meas tran q_low_4 min v(xcolumn.xcell4.q) from=1n to=219n
+  meas tran qb_start_4 find v(xcolumn.xcell4.qb) at=1n
+  meas tran qb_end_4 find v(xcolumn.xcell4.qb) at=219n
+  meas tran qb_low_4 min v(xcolumn.xcell4.qb) from=1n to=219n
+  meas tran q_start_5 find v(xcolumn.xcell5.q) at=1n
+  meas tran q_end_5 find v(xcolumn.xcell5.q) at=219n
+  meas tran q_low_5 min v(xcolumn.xcell5.q) from=1n to=219n
+  meas tran qb_start_5 find v(xcolumn.xcell5.qb) at=1n
+  meas tran qb_end_5 find v(xcolumn.xcell5.qb) at=219n
+  meas tran qb_low_5 min v(xcolumn.xcell5.qb) from=1n to=219n
+  meas tran q_start_6 find v(xcolumn.xcell6.q) at=1n
+  meas tran q_end_6 find v(xcolumn.xcell6.q) at=219n
+  meas tran q_low_6 min v(xcolumn.xcell6.q) from=1n to=219n
+  meas tran qb_start_6 find v(xcolumn.xcell6.qb) at=1n
+  meas tran qb_end_6 find v(xcolumn.xcell6.qb) at=219n
+  meas tran qb_low_6 min v(xcolumn.xcell6.qb) from=1n to=219n
+  meas tran q_start_7 find v(xcolumn.xcell7.q) at=1n
+  meas tran q_end_7 find v(xcolumn.xcell7.q) at=219n
+  meas tran q_low_7 min v(xcolumn.xcell7.q) from=1n to=219n
+  meas tran qb_start_7 find v(xcolumn.xcell7.qb) at=1n
+  meas tran qb_end_7 find v(xcolumn.xcell7.qb) at=219n
+  meas tran qb_low_7 min v(xcolumn.xcell7.qb) from=1n to=219n
+  meas tran q_start_8 find v(xcolumn.xcell8.q) at=1n
+  meas tran q_end_8 find v(xcolumn.xcell8.q) at=219n
+  meas tran q_low_8 min v(xcolumn.xcell8.q) from=1n to=219n
+  meas tran qb_start_8 find v(xcolumn.xcell8.qb) at=1n
+  meas tran qb_end_8 find v(xcolumn.xcell8.qb) at=219n
+  meas tran qb_low_8 min v(xcolumn.xcell8.qb) from=1n to=219n
+  meas tran q_start_9 find v(xcolumn.xcell9.q) at=1n
+  meas tran q_end_9 find v(xcolumn.xcell9.q) at=219n
+  meas tran q_low_9 min v(xcolumn.xcell9.q) from=1n to=219n
+  meas tran qb_start_9 find v(xcolumn.xcell9.qb) at=1n
+  meas tran qb_end_9 find v(xcolumn.xcell9.qb) at=219n
+  meas tran qb_low_9 min v(xcolumn.xcell9.qb) from=1n to=219n
+  meas tran q_start_10 find v(xcolumn.xcell10.q) at=1n
+  meas tran q_end_10 find v(xcolumn.xcell10.q) at=219n
+  meas tran q_low_10 min v(xcolumn.xcell10.q) from=1n to=219n
+  meas tran qb_start_10 find v(xcolumn.xcell10.qb) at=1n
+  meas tran qb_end_10 find v(xcolumn.xcell10.qb) at=219n
+  meas tran qb_low_10 min v(xcolumn.xcell10.qb) from=1n to=219n
+  meas tran q_start_11 find v(xcolumn.xcell11.q) at=1n
+  meas tran q_end_11 find v(xcolumn.xcell11.q) at=219n
+  meas tran q_low_11 min v(xcolumn.xcell11.q) from=1n to=219n
+  meas tran qb_start_11 find v(xcolumn.xcell11.qb) at=1n
+  meas tran qb_end_11 find v(xcolumn.xcell11.qb) at=219n
+  meas tran qb_low_11 min v(xcolumn.xcell11.qb) from=1n to=219n
+  meas tran q_start_12 find v(xcolumn.xcell12.q) at=1n
+  meas tran q_end_12 find v(xcolumn.xcell12.q) at=219n
+  meas tran q_low_12 min v(xcolumn.xcell12.q) from=1n to=219n
+  meas tran qb_start_12 find v(xcolumn.xcell12.qb) at=1n
+  meas tran qb_end_12 find v(xcolumn.xcell12.qb) at=219n
+  meas tran qb_low_12 min v(xcolumn.xcell12.qb) from=1n to=219n
+  meas tran q_start_13 find v(xcolumn.xcell13.q) at=1n
+  meas tran q_end_13 find v(xcolumn.xcell13.q) at=219n
+  meas tran q_low_13 min v(xcolumn.xcell13.q) from=1n to=219n
+  meas tran qb_start_13 find v(xcolumn.xcell13.qb) at=1n
+  meas tran qb_end_13 find v(xcolumn.xcell13.qb) at=219n
+  meas tran qb_low_13 min v(xcolumn.xcell13.qb) from=1n to=219n
+  meas tran q_start_14 find v(xcolumn.xcell14.q) at=1n
+  meas tran q_end_14 find v(xcolumn.xcell14.q) at=219n
+  meas tran q_low_14 min v(xcolumn.xcell14.q) from=1n to=219n
+  meas tran qb_start_14 find v(xcolumn.xcell14.qb) at=1n
+  meas tran qb_end_14 find v(xcolumn.xcell14.qb) at=219n
+  meas tran qb_low_14 min v(xcolumn.xcell14.qb) from=1n to=219n
+  meas tran q_start_15 find v(xcolumn.xcell15.q) at=1n
+  meas tran q_end_15 find v(xcolumn.xcell15.q) at=219n
+  meas tran q_low_15 min v(xcolumn.xcell15.q) from=1n to=219n
+  meas tran qb_start_15 find v(xcolumn.xcell15.qb) at=1n
+  meas tran qb_end_15 find v(xcolumn.xcell15.qb) at=219n
+  meas tran qb_low_15 min v(xcolumn.xcell15.qb) from=1n to=219n
+
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran q_start find v(xcolumn.xcell{$row}.q) at=1n
-    meas tran qb_start find v(xcolumn.xcell{$row}.qb) at=1n
-    meas tran q_end find v(xcolumn.xcell{$row}.q) at=219n
-    meas tran qb_end find v(xcolumn.xcell{$row}.qb) at=219n
-    meas tran q_low min v(xcolumn.xcell{$row}.q) from=1n to=219n
-    meas tran qb_low min v(xcolumn.xcell{$row}.qb) from=1n to=219n
+    let q_start = q_start_{$row}
+    let qb_start = qb_start_{$row}
+    let q_end = q_end_{$row}
+    let qb_end = qb_end_{$row}
+    let q_low = q_low_{$row}
+    let qb_low = qb_low_{$row}
     if (q_start - qb_start)*(q_end - qb_end) < 0
       let flips = flips + 1
     end

@@ -108,13 +108,19 @@ def function_figures(codes, conversions):
     return {"bit_errors": errors}
 
 
+def sign_errors(codes, conversions):
+    """Nonzero dot products whose code has the wrong sign or is zero."""
+    return sum(1 for code, conversion in zip(codes, conversions)
+               if (conversion["s"] > 0 and code <= 0) or (conversion["s"] < 0 and code >= 0))
+
+
 def dotproduct_figures(codes, conversions):
     """Largest code error, wrong signs, and falling steps over a sweep in rising s."""
     values = [conversion["s"] for conversion in conversions]
     if values != sorted(values) or len(set(values)) != len(values):
         raise MeasureError("the sweep must visit each dot product once, in rising order")
     errors = [abs(code - ideal_code(s)) for code, s in zip(codes, values)]
-    signs = sum(1 for code, s in zip(codes, values) if (s > 0 and code <= 0) or (s < 0 and code >= 0))
+    signs = sign_errors(codes, conversions)
     falls = sum(1 for before, after in zip(codes, codes[1:]) if after < before)
     return {"code_error_max": max(errors), "sign_errors": signs, "monotonic_errors": falls}
 
@@ -201,6 +207,8 @@ def ripple_groups(conversions, values):
     """Split sampled differences into the clean repetition and one list per ripple phase."""
     groups = {}
     for conversion, value in zip(conversions, values):
+        if not conversion.get("measured", True):
+            continue
         groups.setdefault(conversion.get("ripple_phase_ns"), []).append((conversion["s"], value))
     if None not in groups or len(groups) < 2:
         raise MeasureError("a ripple run needs a clean repetition and at least one rippled one")
@@ -301,11 +309,11 @@ def run(bench, folder, schedule_path, vdd):
         print("codes: " + " ".join(f"{c['s']}:{code}" for c, code in zip(conversions, codes)))
         return figures
     if bench == "latency":
-        decode_codes(waves, vdd, conversions)
+        codes = decode_codes(waves, vdd, conversions)
         figures = latency_figures(waves, vdd, conversions)
         if figures["unresolved"]:
             raise MeasureError(f"{figures['unresolved']} of {figures['strobes']} decisions unresolved at the latch edge")
-        return {"conversion_ns": figures["conversion_ns"]}
+        return {"conversion_ns": figures["conversion_ns"], "sign_errors": sign_errors(codes, conversions)}
     if bench == "power":
         decode_codes(waves, vdd, conversions)
         window = (conversions[0]["start_ns"], conversions[-1]["start_ns"] + 10 * schedule["period_ns"])

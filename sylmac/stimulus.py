@@ -20,7 +20,7 @@ INPUTS = ["RST_N", "START", "WE", "WDIN"] + [f"WADDR{bit}" for bit in range(4)] 
 class Program:
     """Operations in order, turned into clock edges and input levels."""
 
-    def __init__(self, reset_cycles=2, lead_cycles=1):
+    def __init__(self, reset_cycles=1, lead_cycles=0):
         self.edges = []
         self.levels = []
         self.conversions = []
@@ -29,6 +29,7 @@ class Program:
         self.pauses = []
         self.ripple = []
         self.time = FIRST_EDGE_NS
+        self.stop = None
         for _ in range(reset_cycles):
             self._edge({"RST_N": 0})
         for _ in range(lead_cycles + 1):
@@ -60,7 +61,7 @@ class Program:
         self.idle(WRITE_CYCLES - 1)
         self.weights[row] = weight
 
-    def convert(self, rows, ripple_phase_ns=None):
+    def convert(self, rows, ripple_phase_ns=None, measured=True):
         if any(self.weights[row] is None for row in rows):
             raise ValueError("a conversion reads a row that was never written")
         levels = {"START": 1}
@@ -77,14 +78,19 @@ class Program:
             "sample_ns": start + 2 * PERIOD_NS,
             "done_ns": start + DONE_CYCLE * PERIOD_NS,
             "ripple_phase_ns": ripple_phase_ns,
+            "measured": measured,
         })
         if ripple_phase_ns is not None:
             self.ripple.append((start - 2 * PERIOD_NS, start + 4 * PERIOD_NS, start + ripple_phase_ns))
         self._edge(levels)
         self.idle(CONVERSION_CYCLES - 1)
 
+    def end_after_done(self):
+        # Stop one period after the last DONE; the codes are read 3 ns after it
+        self.stop = self.conversions[-1]["done_ns"] + PERIOD_NS
+
     def stop_ns(self):
-        return self.time + PERIOD_NS
+        return self.stop if self.stop is not None else self.time + PERIOD_NS
 
     def clock_pwl(self):
         points = [(0.0, 0)]
@@ -164,6 +170,7 @@ def function_program():
             program.write(row, checkerboard(row, inverse))
         for row in range(16):
             program.convert([row])
+    program.end_after_done()
     return program
 
 
@@ -189,6 +196,7 @@ def dotproduct_program():
         program.convert(rows)
         if program.conversions[-1]["s"] != s:
             raise AssertionError(f"dot product {program.conversions[-1]['s']} where {s} was planned")
+    program.end_after_done()
     return program
 
 
@@ -198,6 +206,7 @@ def latency_program():
         program.write(row, 1 if row < 8 else -1)
     for rows in ([], [0], [8], list(range(7)), list(range(8, 16)), list(range(8)), list(range(16))):
         program.convert(rows)
+    program.end_after_done()
     return program
 
 
@@ -220,24 +229,25 @@ def standby_program(pause_ns=2000.0):
     program.idle(1)
     for row in range(16):
         program.convert([row])
+    program.end_after_done()
     return program
 
 
 def ripple_program():
-    # s = 0, +8 and -8 with all 16 inputs, once clean and then at four ripple phases
+    # s = 0, +8 and -8 with all 16 inputs, each clean and then at four ripple phases
     program = Program()
     for row in range(16):
         program.write(row, 1 if row < 8 else -1)
-    for phase in (None, 0.0, 12.5, 25.0, 37.5):
-        program.convert(list(range(16)), phase)
-        for row in range(8, 12):
-            program.write(row, 1)
-        program.convert(list(range(16)), phase)
-        for row in range(4, 12):
-            program.write(row, -1)
-        program.convert(list(range(16)), phase)
-        for row in range(4, 8):
-            program.write(row, 1)
+    for changes in ([], [(row, 1) for row in range(8, 12)], [(row, -1) for row in range(4, 12)]):
+        for row, weight in changes:
+            program.write(row, weight)
+
+        # Lead with one unmeasured conversion, because a conversion that follows writes samples up to
+        # 2.5 mV away from one that follows a conversion, and every measured one must share its history.
+        program.convert(list(range(16)), measured=False)
+        for phase in (None, 0.0, 12.5, 25.0, 37.5):
+            program.convert(list(range(16)), phase)
+    program.end_after_done()
     return program
 
 

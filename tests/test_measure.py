@@ -326,3 +326,46 @@ def test_ripple_without_clean_repetition_fails():
     conversions = [{"s": 0, "ripple_phase_ns": 0.0}]
     with pytest.raises(measure.MeasureError, match="clean repetition"):
         measure.ripple_groups(conversions, [0.0])
+
+
+def test_ripple_program_keeps_sixteen_inputs_and_every_phase():
+    program = stimulus.ripple_program()
+    assert all(len(conversion["rows"]) == 16 for conversion in program.conversions)
+    phases = (None, 0.0, 12.5, 25.0, 37.5)
+    measured = [conversion for conversion in program.conversions if conversion["measured"]]
+    visits = [(conversion["s"], conversion["ripple_phase_ns"]) for conversion in measured]
+    assert sorted(visits, key=str) == sorted([(s, phase) for s in (0, 8, -8) for phase in phases], key=str)
+    clean, disturbed = measure.ripple_groups(program.conversions, [c["s"] for c in program.conversions])
+    assert clean == [0, 8, -8]
+    assert len(disturbed) == 4
+
+
+def test_ripple_program_measures_only_after_a_like_conversion():
+    program = stimulus.ripple_program()
+    writes = [write["edge_ns"] for write in program.writes]
+    for before, conversion in zip(program.conversions, program.conversions[1:]):
+        if conversion["measured"]:
+            assert before["s"] == conversion["s"] and before["rows"] == conversion["rows"]
+            assert not any(before["start_ns"] < edge < conversion["start_ns"] for edge in writes)
+
+
+def test_ripple_groups_skip_unmeasured_conversions():
+    conversions = [{"s": 0, "ripple_phase_ns": None, "measured": False},
+                   {"s": 0, "ripple_phase_ns": None}, {"s": 0, "ripple_phase_ns": 0.0}]
+    clean, disturbed = measure.ripple_groups(conversions, [0.5, 0.01, 0.012])
+    assert clean == [0.01]
+    assert disturbed == [[0.012]]
+
+
+def test_programs_stop_after_the_last_done():
+    for build in (stimulus.function_program, stimulus.dotproduct_program, stimulus.ripple_program):
+        program = build()
+        last = program.conversions[-1]["done_ns"]
+        assert last + measure.CODE_SETTLE_NS < program.stop_ns() <= last + stimulus.PERIOD_NS
+
+
+def test_sign_errors_count_zero_and_wrong_sign():
+    conversions = [{"s": s} for s in (1, -1, 0, 7, -8)]
+    assert measure.sign_errors([1, -1, 0, 5, -6], conversions) == 0
+    assert measure.sign_errors([0, -1, 3, 5, 2], conversions) == 2
+    assert measure.sign_errors([-1, 1, 0, 5, -6], conversions) == 2

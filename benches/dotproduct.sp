@@ -3,9 +3,12 @@
 .include $ROOT/benches/include/sylmac_bench.spice
 .include $ROOT/build/stimulus/dotproduct.spice
 
-.tran 1n {tstop}
+.tran 1n {tstop} 0 4n
 
 .control
+* Restore the analog time-step tolerance (trtol 7), which ngspice lowers to 1 whenever an XSPICE
+* device is present. It saves about a third of the iterations; the comparison is in doc/ci_time.md.
+set xtrtol=7
 save done code0 code1 code2 code3 code4 vwl
 run
 write dotproduct.raw done code0 code1 code2 code3 code4 vwl

@@ -7,7 +7,7 @@
 
 .control
 * Restore the analog time-step tolerance (trtol 7), which ngspice lowers to 1 whenever an XSPICE
-* device is present. It saves about a third of the iterations; the comparison is in doc/ci_time.md.
+* device is present. This saves about a third of the iterations (CI time, Before and after).
 set xtrtol=7
 save done code0 code1 code2 code3 code4 vdd#branch vvwl#branch vvref#branch vddl#branch
 run

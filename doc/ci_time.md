@@ -1,0 +1,84 @@
+# CI time
+
+Most of the time of `.ci/run` goes to the whole-circuit benches (function, dotproduct, ripple, latency, power and standby), which simulate the column, the analog blocks and the kit buffers around sar_control in ngspice, and to the disturb bench with its 60 mismatch samples. This page gives what each costs, where the time goes inside a run, and what was changed to shorten it. Every figure on this page comes from the schematic.
+
+## Where the time goes
+
+A whole-circuit run costs in proportion to its accepted time points. Every clock edge and every logic output edge sets a breakpoint, after which the step restarts near 10 ps and grows again, so each 10 ns half-cycle takes 30 to 55 points whatever the circuit does. A write takes three cycles and a conversion ten, so one write costs about a quarter of a conversion (at tt, 246 points against 917 before the changes below, 156 against 596 after).
+
+The profile below was taken on the first 1300 ns of the dotproduct deck at tt (reset, sixteen writes and one conversion), run by plain ngspice on the deck that `signoff sim signoff/sylmac.toml dotproduct --corner tt` wrote, with `.option acct`, `rusage all` and `set num_threads=1` added. The CPU times were taken while other jobs loaded the machine to between 4 and 13, so compare the iterations rather than the seconds.
+
+| Setting | Accepted points | Rejected points | Iterations | CPU time |
+|---|---|---|---|---|
+| as committed before (trtol 1 under XSPICE, steps up to 1 ns) | 5259 | 992 | 25223 | 86.9 s |
+| `set xtrtol=7` | 3861 | 213 | 17114 | 67.1 s |
+| `set xtrtol=7`, steps up to 4 ns | 3326 | 249 | 15692 | 61.4 s |
+| `.option klu`, otherwise as before | 5261 | 1012 | 25356 | 75.7 s |
+
+Device evaluation takes 70 % of the analysis time, matrix factoring 14 % and solving 7 %. Every run also spends 15 to 18 s expanding the kit's model cards (166,000 lines) before the transient starts, which is most of a disturb sample. A `perf` profile of the same deck puts d_cosim with Icarus (libvvp, ivlng) at 0.05 % of the samples and the bridges (digital.cm) at 0.03 %. The kit buffers around sar_control hold 386 of the deck's 791 transistors, so by device count they take about half of the evaluation time. That share is an estimate from the count and was not measured.
+
+Note that ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, which is what makes the rejected points and iterations so many. The whole-circuit benches now restore it with `set xtrtol=7` and allow steps up to 4 ns. KLU saved 6 to 13 % in the profile, but it was not compared on whole runs and is not used.
+
+## Changes
+
+| Change | Benches |
+|---|---|
+| trtol 7 and steps up to 4 ns | function, dotproduct, ripple, latency, standby |
+| One reset cycle and no idle lead cycle before the first write (the sequencer accepts a write one edge after reset) | all programs |
+| The run stops one period after the last DONE instead of after the last conversion's C9 | function, dotproduct, ripple, latency, standby |
+| Ripple phases grouped by dot product, 28 writes instead of 96, with one unmeasured conversion leading each group | ripple |
+| Probes of the cell nodes written out by name | disturb |
+
+The ripple bench still converts s = 0, +8 and -8 with all sixteen inputs, once clean and once at each of the four phases. Grouping the phases removed the writes between them. The lead conversion keeps the clean reference and the rippled conversions on the same history, because a conversion that follows writes samples up to 2 mV away from one that follows a conversion (see the note Ripple shift measured against a conversion with another history). The old s = 0 figure of 0.134 LSB contained that offset.
+
+## Before and after
+
+Each figure below was made by `signoff sim signoff/sylmac.toml BENCH --corner CORNER` on the bench named, one bench at a time per tree, with up to three runs of this work and the jobs of others sharing the 8 cores. "Before" is commit 8533bbd, and "new program" is commit 5fcdc43, which has the new stimulus programs but not yet the new simulator settings. CPU time is the user time of the whole `signoff sim` command, and the load is the 1-minute load average when the run ended.
+
+| Bench | Corner or samples | Before, CPU-min | After, CPU-min | Time points, before and after | Load, before and after |
+|---|---|---|---|---|---|
+| function | tt | 8.2 | 6.1 | 37460, 22999 | 2 to 6, 6.6 |
+| function | fs | 8.8 (new program) | 6.4 | 37781, 21979 | 6.2, 6.6 |
+| dotproduct | tt | 9.4 | 7.1 | 42595, 26144 | 2 to 6, 6.3 |
+| dotproduct | fs | 10.4 (new program) | 7.4 | 43200, 25206 | 6.6, 6.7 |
+| ripple | tt | 8.3 (old program), 7.2 (new program) | 3.7 | 38288, 24019, 15180 | 2 to 6, 10 to 13, 4 to 5 |
+| ripple | fs | 6.3 (new program) | 4.1 | 24560, 14724 | 6.5, 6.7 |
+| latency | ss at -40 C and 85 C, two runs | 5.9 (new program) | 3.4 | 20719, 12684 | 7.0, 5.9 |
+| standby | ff | 7.0 (new program) | 3.7 | 21297, 12016 | 6.0, 5.9 |
+| disturb | ff, 30 samples | 13.8 (`-j` default) | 9.5 (`-j 2`) | unchanged | 8, 7.5 |
+
+The disturb deck's transient is the same before and after, and the difference in its CPU time comes from the number of samples run at once.
+
+At tt and fs the codes of function, dotproduct and ripple are the same before and after the settings, conversion by conversion, and so are standby's codes at ff. The figures moved as follows:
+
+| Figure | Before | After |
+|---|---|---|
+| ripple tt, shift at 0, +8, -8 (LSB) | 0.0135, 0.0342, 0.0325 | 0.0132, 0.0363, 0.0345 |
+| ripple fs, shift at 0, +8, -8 (LSB) | 0.0120, 0.0265, 0.0277 | 0.0119, 0.0290, 0.0272 |
+| largest change of one sampled difference, ripple tt and fs | | 0.25 mV (0.012 LSB) |
+| latency ss, conversion_ns at -40 C and 85 C | 149.91, 149.89 | 149.88, 149.89 |
+| standby ff, idd_ua | 0.12509 | 0.12528 |
+| dotproduct, vwl_droop_mv at tt and fs (printed, no row) | 0.037 (8533bbd), 0.032 | 0.027, 0.069 |
+
+Note that at ss, -40 C the latency bench's codes for s = +8 and -8 moved from 5 and -5 to 6 and -6. With the gain of 0.69 at ss the residue of s = 8 lies 0.02 LSB from a threshold, closer than the 0.012 LSB by which the settings move a sampled difference, so the code at that tie depends on the time steps. No row judges those codes, and their sign is unchanged.
+
+## Planted faults
+
+| Fault | Row today | Runs | Shorter aim |
+|---|---|---|---|
+| offset_on_wrong_plate | function_typical (tt) | one function run, and its clean run | latency at ss, -40 C and 85 C, where s = +1 reads 0 when the offset capacitor is on TOPP; the latency post now prints `sign_errors` over its seven conversions |
+| sign_from_wrong_side | logic_bench | Icarus only | already short |
+| rail_well_on_vwlr | vwl_rest (rail, five corners) | five short DC-like runs | already short |
+
+The latency aim needs a project row on `latency.sign_errors` (at most 0, corners ss at -40 C and 85 C) in signoff/sylmac.toml.
+
+## Whole run
+
+Scaled by the ratio of time points, the specification's benches of the last CI run become: dotproduct 90 to about 54 CPU-minutes, ripple 77 to 31, function 70 to 42, latency 10 to 6 and standby 10 to 6, with disturb (38), power (6) and the rest unchanged. The planted fault on function_typical falls from 15 to about 9. The per-bench figures of that run add up to more than its reported total of 260, so the estimates below add up the scaled per-bench figures and take about 15 CPU-minutes for the short benches.
+
+| Content | CPU-minutes | 8 cores | 2 cores |
+|---|---|---|---|
+| today's rows, after these changes | about 210 | about 43 min | about 70 min |
+| with column disturb (40), sign_mismatch (about 10 with these settings) and 20 % more for the extracted column's parasitics | about 290 | about 59 min | about 95 min |
+
+The 8-core estimate keeps the last run's ratio of wall time to CPU time (53 minutes for 260 CPU-minutes). The 2-core estimate assumes that a run on a machine with two idle cores is about 1.75 times faster per process than under the full load of CI, which is the ratio between the CI figures and the figures above, and adds 10 minutes for the build, the tests and the flow. The parasitics figure is a guess, because the drawn column did not exist here.

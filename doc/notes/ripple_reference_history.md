@@ -12,4 +12,4 @@ A conversion that follows writes does not sample the same difference as one that
 
 Each group of the ripple program now starts with one conversion that is not measured, followed by the clean conversion and the four rippled ones, all with the same inputs. Every measured conversion therefore follows a conversion of the same dot product, and the shift contains only the ripple. The schedule marks the lead conversion as not measured and the measurement skips it.
 
-With this program the ripple figures at tt are 0.0135, 0.034 and 0.033 LSB for s = 0, +8 and -8 (`signoff sim signoff/sylmac.toml ripple --corner tt`, schematic). The history effect itself, up to 2 mV or 0.1 LSB, remains a property of the circuit. It appears in the dotproduct bench, where every value follows a write, and it is not yet a term of the model.
+With this program the ripple figures at tt are 0.0135, 0.034 and 0.033 LSB for s = 0, +8 and -8 at commit 5fcdc43, and 0.013, 0.036 and 0.035 LSB once the benches restored trtol 7 (`signoff sim signoff/sylmac.toml ripple --corner tt`, schematic). The sampled differences quoted above come from the first of these two runs. The history effect itself, up to 2 mV or 0.1 LSB, remains a property of the circuit. It appears in the dotproduct bench, where every value follows a write, and it is not yet a term of the model.

@@ -369,3 +369,14 @@ def test_sign_errors_count_zero_and_wrong_sign():
     assert measure.sign_errors([1, -1, 0, 5, -6], conversions) == 0
     assert measure.sign_errors([0, -1, 3, 5, 2], conversions) == 2
     assert measure.sign_errors([-1, 1, 0, 5, -6], conversions) == 2
+
+
+def test_benches_write_inner_probes_out_by_name():
+    # An extracted cell's inner nets are renamed only where the deck spells them out
+    benches = pathlib.Path(__file__).parent.parent / "benches"
+    decks = sorted(benches.glob("*.sp"))
+    assert decks
+    for deck in decks:
+        for number, line in enumerate(deck.read_text().splitlines(), 1):
+            if not line.lstrip().startswith("*"):
+                assert not ("v(" in line and "{$" in line), f"{deck.name}:{number} builds a probe name"

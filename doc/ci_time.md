@@ -15,9 +15,11 @@ The profile below was taken on the first 1300 ns of the dotproduct deck at tt (r
 | `set xtrtol=7`, steps up to 4 ns | 3326 | 249 | 15692 | 61.4 s |
 | `.option klu`, otherwise as before | 5261 | 1012 | 25356 | 75.7 s |
 
-Device evaluation takes 70 % of the analysis time, matrix factoring 14 % and solving 7 %. Every run also spends 15 to 18 s expanding the kit's model cards (166,000 lines) before the transient starts, which is most of a disturb sample. A `perf` profile of the same deck puts d_cosim with Icarus (libvvp, ivlng) at 0.05 % of the samples and the bridges (digital.cm) at 0.03 %. The kit buffers around sar_control hold 386 of the deck's 791 transistors, so by device count they take about half of the evaluation time. That share is an estimate from the count and was not measured.
+Device evaluation takes 70 % of the analysis time, matrix factoring 14 % and solving 7 %. Before the transient starts, every run also expands the kit's transistor subcircuits, which copies the model bins into each instance (166,000 lines for the 791 transistors of the whole circuit). That takes 15 to 18 s of CPU time per whole-circuit run and 2 s per disturb sample. A `perf` profile of the same deck puts d_cosim with Icarus (libvvp, ivlng) at 0.05 % of the samples and the bridges (digital.cm) at 0.03 %. The kit buffers around sar_control hold 386 of the deck's 791 transistors, so by device count they take about half of the evaluation time. That share is an estimate from the count and was not measured.
 
 Note that ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, which is what makes the rejected points and iterations so many. The whole-circuit benches now restore it with `set xtrtol=7` and allow steps up to 4 ns. KLU saved 6 to 13 % in the profile, but it was not compared on whole runs and is not used.
+
+One disturb sample at ss took 32 s of CPU time at a load of 5.6, run by plain ngspice on the deck that signoff wrote, with the same additions. Its four transients take about 5 s each, with about 1250 accepted points in 220 ns, because the print step of 0.2 ns also caps the time step. A cap of 1 ns brought the sample down to 24.5 s but moved lowest_high_v from 1.3018 V to 1.3102 V, because the minimum is taken over coarser points, so the disturb deck keeps its steps.
 
 ## Changes
 
@@ -47,7 +49,7 @@ Each figure below was made by `signoff sim signoff/sylmac.toml BENCH --corner CO
 | standby | ff | 7.0 (new program) | 3.7 | 21297, 12016 | 6.0, 5.9 |
 | disturb | ff, 30 samples | 13.8 (`-j` default) | 9.5 (`-j 2`) | unchanged | 8, 7.5 |
 
-The disturb deck's transient is the same before and after, and the difference in its CPU time comes from the number of samples run at once.
+The disturb deck's transient is the same before and after, and the difference in its CPU time comes from the number of samples run at once. With the probes written out, flips and lowest_high_v are the same as before in every one of the 30 samples at ff and at ss (ss with `-j 1`: 9.6 CPU-minutes before and after, at a load of about 6).
 
 At tt and fs the codes of function, dotproduct and ripple are the same before and after the settings, conversion by conversion, and so are standby's codes at ff. The figures moved as follows:
 

@@ -41,7 +41,7 @@ Each figure below was made by `signoff sim signoff/sylmac.toml BENCH --corner CO
 |---|---|---|---|---|---|
 | function | tt | 8.2 | 6.1 | 37460, 22999 | 2 to 6, 6.6 |
 | function | fs | 8.8 (new program) | 6.4 | 37781, 21979 | 6.2, 6.6 |
-| dotproduct | tt | 9.4 | 7.1 | 42595, 26144 | 2 to 6, 6.3 |
+| dotproduct | tt | 9.4 (old program), 14.6 (new program) | 7.1 | 42595, 42421, 26144 | 2 to 6, 5 to 6, 6.3 |
 | dotproduct | fs | 10.4 (new program) | 7.4 | 43200, 25206 | 6.6, 6.7 |
 | ripple | tt | 8.3 (old program), 7.2 (new program) | 3.7 | 38288, 24019, 15180 | 2 to 6, 10 to 13, 4 to 5 |
 | ripple | fs | 6.3 (new program) | 4.1 | 24560, 14724 | 6.5, 6.7 |
@@ -49,7 +49,7 @@ Each figure below was made by `signoff sim signoff/sylmac.toml BENCH --corner CO
 | standby | ff | 7.0 (new program) | 3.7 | 21297, 12016 | 6.0, 5.9 |
 | disturb | ff, 30 samples | 13.8 (`-j` default) | 9.5 (`-j 2`) | unchanged | 8, 7.5 |
 
-The disturb deck's transient is the same before and after, and the difference in its CPU time comes from the number of samples run at once. With the probes written out, flips and lowest_high_v are the same as before in every one of the 30 samples at ff and at ss (ss with `-j 1`: 9.6 CPU-minutes before and after, at a load of about 6).
+The two dotproduct runs before the settings show how far the CPU time of one run moves with the load (9.4 and 14.6 minutes for the same number of points), so the time points are the better measure of a change. The disturb deck's transient is the same before and after, and the difference in its CPU time comes from the number of samples run at once. With the probes written out, flips and lowest_high_v are the same as before in every one of the 30 samples at ff and at ss (ss with `-j 1`: 9.6 CPU-minutes before and after, at a load of about 6).
 
 At tt and fs the codes of function, dotproduct and ripple are the same before and after the settings, conversion by conversion, and so are standby's codes at ff. The figures moved as follows:
 
@@ -60,9 +60,9 @@ At tt and fs the codes of function, dotproduct and ripple are the same before an
 | largest change of one sampled difference, ripple tt and fs | | 0.25 mV (0.012 LSB) |
 | latency ss, conversion_ns at -40 C and 85 C | 149.91, 149.89 | 149.88, 149.89 |
 | standby ff, idd_ua | 0.12509 | 0.12528 |
-| dotproduct, vwl_droop_mv at tt and fs (printed, no row) | 0.037 (8533bbd), 0.032 | 0.027, 0.069 |
+| dotproduct, vwl_droop_mv at tt and fs (printed, no row) | 0.037, 0.032 | 0.027, 0.069 |
 
-Note that at ss, -40 C the latency bench's codes for s = +8 and -8 moved from 5 and -5 to 6 and -6. With the gain of 0.69 at ss the residue of s = 8 lies 0.02 LSB from a threshold, closer than the 0.012 LSB by which the settings move a sampled difference, so the code at that tie depends on the time steps. No row judges those codes, and their sign is unchanged.
+Note that at ss, -40 C the latency bench's codes for s = +8 and -8 moved from 5 and -5 to 6 and -6. With the gain of 0.69 at ss the residue of s = 8 lies 0.02 LSB from a threshold, closer than the 0.012 LSB by which the settings move a sampled difference, so the code at that tie depends on the time steps. No row judges those codes, and their sign is unchanged. The VWL droop is a difference of two interpolated samples of a 0.85 V node, far below the 1 % budget either way, and it moves with the time steps for the same reason.
 
 ## Planted faults
 
@@ -72,7 +72,7 @@ Note that at ss, -40 C the latency bench's codes for s = +8 and -8 moved from 5 
 | sign_from_wrong_side | logic_bench | Icarus only | already short |
 | rail_well_on_vwlr | vwl_rest (rail, five corners) | five short DC-like runs | already short |
 
-The latency aim needs a project row on `latency.sign_errors` (at most 0, corners ss at -40 C and 85 C) in signoff/sylmac.toml.
+With the offset_on_wrong_plate patch applied to a copy, `signoff sim signoff/sylmac.toml latency --corner ss -j 1` printed sign_errors = 1 at -40 C and at 85 C (s = +1 read as 0), while conversion_ns stayed at 149.88 and 149.89 ns and met its row, so the latency bench catches the fault only through a sign row. That aim needs a project row on `latency.sign_errors` (at most 0, corner ss at -40 C and 85 C) in signoff/sylmac.toml. The two latency runs cost about 3.4 CPU-minutes against about 6 for one function run at tt, and they run side by side, which shortens the tail of the sign-off run.
 
 ## Whole run
 

@@ -15,7 +15,7 @@ The profile below was taken on the first 1300 ns of the dotproduct deck at tt (r
 | `set xtrtol=7`, steps up to 4 ns | 3326 | 249 | 15692 | 61.4 s |
 | `.option klu`, otherwise as before | 5261 | 1012 | 25356 | 75.7 s |
 
-Device evaluation takes 70 % of the analysis time, matrix factoring 14 % and solving 7 %. Before the transient starts, every run also expands the kit's transistor subcircuits, which copies the model bins into each instance (166,000 lines for the 791 transistors of the whole circuit). That takes 15 to 18 s of CPU time per whole-circuit run and 2 s per disturb sample. A `perf` profile of the same deck puts d_cosim with Icarus (libvvp, ivlng) at 0.05 % of the samples and the bridges (digital.cm) at 0.03 %. The kit buffers around sar_control hold 386 of the deck's 791 transistors, so by device count they take about half of the evaluation time. That share is an estimate from the count and was not measured.
+Device evaluation takes 70 % of the analysis time, matrix factoring 14 % and solving 7 %. Before the transient starts, every run also expands the kit's transistor subcircuits, which copies the model bins into each instance (166,000 lines for the 791 transistors of the whole circuit). That takes 15 to 18 s of CPU time per whole-circuit run and 2 s per disturb sample. A `perf` profile of the same deck puts d_cosim with Icarus (libvvp, ivlng) at 0.05 % of the samples and the bridges (digital.cm) at 0.03 %. The kit buffers around sar_control hold 386 of the deck's 791 transistors. With the 27 input buffers of sar_control (108 transistors) replaced by 1 ohm resistors in a copy of the profile deck with the new settings, the run took 36.6 s of CPU time against 47.8 s for the same deck with them, run side by side at a load of about 5 (13252 against 15692 iterations, 12.1 against 14.4 s of expansion). That copy is only a measurement, because it also takes the load of the sequencer's inputs off CMPP and CMPN.
 
 Note that ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, which is what makes the rejected points and iterations so many. The whole-circuit benches now restore it with `set xtrtol=7` and allow steps up to 4 ns. KLU saved 6 to 13 % in the profile, but it was not compared on whole runs and is not used.
 

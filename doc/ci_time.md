@@ -1,6 +1,6 @@
 # CI time
 
-Most of the time of `.ci/run` goes to the whole-circuit benches (function, dotproduct, ripple, latency, power and standby), which simulate the column, the analog blocks and the kit buffers around sar_control in ngspice, and to the disturb bench with its 60 mismatch samples. This page gives what each costs, where the time goes inside a run, and what was changed to shorten it. Every figure on this page comes from the schematic.
+Most of the time of `.ci/run` goes to the whole-circuit benches (function, dotproduct, ripple, latency, power and standby), which simulate the column, the analog blocks and the kit buffers around sar_control in ngspice, and to the disturb bench with its 60 mismatch samples. Every figure on this page comes from the schematic.
 
 ## Where the time goes
 
@@ -35,7 +35,7 @@ The ripple bench still converts s = 0, +8 and -8 with all sixteen inputs, once c
 
 ## Before and after
 
-Each figure below was made by `signoff sim signoff/sylmac.toml BENCH --corner CORNER` on the bench named, one bench at a time per tree, with up to three runs of this work and the jobs of others sharing the 8 cores. "Before" is commit 8533bbd, and "new program" is commit 5fcdc43, which has the new stimulus programs but not yet the new simulator settings. CPU time is the user time of the whole `signoff sim` command, and the load is the 1-minute load average when the run ended.
+You can repeat each figure below with `signoff sim signoff/sylmac.toml BENCH --corner CORNER` on the bench named. They were made one bench at a time per tree, with up to three runs of this work and the jobs of others sharing the 8 cores. "Before" is commit 8533bbd, and "new program" is commit 5fcdc43, which has the new stimulus programs but not yet the new simulator settings. CPU time is the user time of the whole `signoff sim` command, and the load is the 1-minute load average when the run ended.
 
 | Bench | Corner or samples | Before, CPU-min | After, CPU-min | Time points, before and after | Load, before and after |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Each figure below was made by `signoff sim signoff/sylmac.toml BENCH --corner CO
 | standby | ff | 7.0 (new program) | 3.7 | 21297, 12016 | 6.0, 5.9 |
 | disturb | ff, 30 samples | 13.8 (`-j` default) | 9.5 (`-j 2`) | unchanged | 8, 7.5 |
 
-The two dotproduct runs before the settings show how far the CPU time of one run moves with the load (9.4 and 14.6 minutes for the same number of points), so the time points are the better measure of a change. The disturb deck's transient is the same before and after, and the difference in its CPU time comes from the number of samples run at once. With the probes written out, flips and lowest_high_v are the same as before in every one of the 30 samples at ff and at ss (ss with `-j 1`: 9.6 CPU-minutes before and after, at a load of about 6).
+The two dotproduct runs before the settings show how far the CPU time of one run moves with the load (9.4 and 14.6 minutes for the same number of points), so the time points are the better measure of a change. The disturb deck's transient is the same before and after, and the difference in its CPU time comes from the number of samples run at once. With the probes written out, flips and lowest_high_v are the same as before in every one of the 30 samples at ff and at ss (ss with `-j 1`: 9.5 CPU-minutes before and 9.6 after, at a load of about 6).
 
 At tt and fs the codes of function, dotproduct and ripple are the same before and after the settings, conversion by conversion, and so are standby's codes at ff. The figures moved as follows:
 

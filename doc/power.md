@@ -1,0 +1,61 @@
+# Analog power
+
+The analog power of SYLMAC is what the VDD, VWL and VREF pins deliver while the column converts back to back at 5 MS/s. The logic supply VDDL is left out. The specification's limit is 50 uW at the typical corner, and the power bench holds the column to it with the input pattern that draws most, because a user cannot choose the data.
+
+Most of the power goes where the selected rows are. Each active input raises a wordline, which takes charge from VWL, and each selected cell then draws from VDD through the divider that biases its loads. The divider foot is a long nfet on the wordline. At VWL it sinks only 0.7 uA, so the load gate stays near 0.6 V and the load on the stored-low node stays weak. The rest of the VDD charge recharges the bitlines and the top plates during precharge and feeds the comparator and the switch drivers. VREF supplies the DAC's bottom plates and draws little. The cell's sizes and their reasons are in Changes from the published cell.
+
+## Power by supply
+
+The power bench runs eight back-to-back conversions with every input active and a checkerboard of weights (s = 0 in every conversion), after sixteen writes that are outside the window. All figures are from the schematic with estimated wire loads, made with `signoff sim signoff/sylmac.toml power --corner tt`. The first cell, with a 4/0.15 um foot, a 0.42/10 um diode and a plain 0.42/5 um load, is shown for comparison.
+
+| Supply | First cell (uW) | Present cell (uW) |
+|---|---|---|
+| VDD | 57.8 | 38.1 |
+| VWL | 3.0 | 3.6 |
+| VREF | 0.40 | 0.40 |
+| Analog power | 61.2 | 42.1 |
+
+VWL delivers a little more than before because the 0.42/6 um foot adds gate area to every wordline.
+
+## Power by phase
+
+The bench also prints the charge drawn from VDD in each phase of a conversion, averaged over the eight conversions, counted from the C0 rising edge (same command).
+
+| Phase | First cell (pC) | Present cell (pC) |
+|---|---|---|
+| C0 high, wordlines up, precharge on (0 to 10 ns) | 1.26 | 0.09 |
+| Evaluation (10 to 30 ns) | 1.43 | 0.60 |
+| 10 ns after the wordlines fall (30 to 40 ns) | 0.96 | 0.79 |
+| Rest of the conversion (40 to 200 ns) | 2.77 | 2.75 |
+
+The first three phases held the selected cells' divider current. The last phase holds precharge, the comparator, the DAC switching and the sampling switches, which the cell does not change.
+
+## Power by pattern
+
+Every pattern below is run on the same bench after regenerating its stimulus. The weights are written once, before the eight conversions.
+
+| Pattern | Inputs | s | First cell (uW) | Present cell (uW) |
+|---|---|---|---|---|
+| checkerboard (the bench's own) | all 16 | 0 | 61.2 | 42.1 |
+| random_all | all 16 | -4 | 61.1 | 42.0 |
+| all_plus | all 16 | +16 | 60.7 | 41.7 |
+| all_minus | all 16 | -16 | 60.8 | 41.6 |
+| random_half | about half, seeded | -4 to +2 | 42.5 | 33.5 |
+
+Every input active draws most, since each selected cell adds its wordline and divider charge. With every input active the weights move the power by less than 0.5 uW, through the DAC switching and the comparator, and a dot product near zero draws most, so the bench uses the checkerboard.
+
+## Standby
+
+With the clock stopped in idle, VDD, VWL, VREF and the interface buffers draw 1.54 uA at ff, 85 C (`signoff sim signoff/sylmac.toml standby --corner ff`, schematic, sar_control through d_cosim), where the first cell drew 0.13 uA. The specification's limit is 5 uA. The increase, about 88 nA per cell, comes from the load gates, which approach their hold level slowly once the last wordline has fallen, while the low-Vt loads amplify what offset is left. The bench averages from 1.5 to 2 us after the clock stops, so it includes that tail.
+
+## Running other patterns
+
+To run another pattern, write its stimulus and run the bench, then restore the bench's own stimulus:
+
+```
+python3 -c "from sylmac import stimulus; stimulus.write_program(stimulus.power_program('all_plus'), 'power', 'build/stimulus')"
+signoff sim signoff/sylmac.toml power --corner tt
+python3 -m sylmac.stimulus build/stimulus power
+```
+
+Each run takes about 3.5 CPU-minutes.

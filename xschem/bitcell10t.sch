@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} -480 -220 0 1 {name=l_MD1_d sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} -520 -250 0 0 {name=l_MD1_g sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} -480 -280 0 1 {name=l_MD1_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -480 -250 0 1 {name=l_MD1_b sig_type=std_logic lab=VDD}
-T {divider top: short diode, so the load gate is back within ns after the wordline falls} -440 -260 0 0 0.2 0.2 {}
+T {divider top: short diode, so the load gate recovers quickly after the wordline falls} -440 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MD2 W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -30 0 1 {name=l_MD2_d sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} -520 0 0 0 {name=l_MD2_g sig_type=std_logic lab=WL}

@@ -11,7 +11,7 @@ The cell is the voltage-divider-bias current-source 10T cell of "Energy optimiza
 | Divider | two transistors that fix the load gate bias, to save power against a fixed bias | pfet diode 0.42/2 um from VDD, nfet foot 0.42/6 um to VSS with its gate on the wordline | At VDD the foot sinks 9 uA and the load becomes a 1.3 to 2.6 uA source that lifts the written-high node while the wordline is high. At VWL the long foot sinks only 0.7 uA against the short diode, so the load gate stays near 0.6 V and a selected cell draws little from VDD. In hold the diode carries only the foot's leakage, and the load's lower threshold turns that into a load current 120 times the driver leakage or more at 85 C. |
 | Wordline level | VDD for read and write | VWL for computation, VDD for writes | Sixteen rows on at once must draw 0.4 uA each and leave the stored-high side off. |
 
-The first circuit had a 0.42/10 um diode, a 4/0.15 um foot and a plain 0.42/5 um load. Its foot was fully on at VWL, so every selected cell drew about 7 uA through its two dividers and into its stored-low node, and the analog power with every input active was 61 uW against the specification's 50 uW. The long foot keeps the load gate up during computation, and the low-Vt load restores the hold current that the weaker foot leakage would otherwise lose. The short diode returns the load gate to its hold level within a few ns after the wordline falls, which limits the charge that the load passes during that recovery. The power figures are in Analog power, under Power by pattern and Power by phase.
+The first circuit had a 0.42/10 um diode, a 4/0.15 um foot and a plain 0.42/5 um load. Its foot was fully on at VWL, so every selected cell drew about 7 uA through its two dividers and into its stored-low node, and the analog power with every input active was 61 uW against the specification's 50 uW. The long foot keeps the load gate up during computation, and the low-Vt load restores the hold current that the weaker foot leakage would otherwise lose. The short diode recharges the load gate quickly after the wordline falls, which limits the charge that the load passes during that recovery. The last part of that approach is slow, and the low-Vt loads raise the standby current to 1.54 uA at ff, 85 C (standby bench), within the specification's 5 uA. The power figures are in Analog power, under Power by pattern and Power by phase.
 
 ## Figures behind the table
 

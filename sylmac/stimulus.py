@@ -205,7 +205,7 @@ POWER_PATTERNS = ("all_plus", "all_minus", "checkerboard", "random_all", "random
 
 
 def power_program(pattern="checkerboard", seed=5):
-    # Every input active by default, because the selected cells' dividers draw most of the supply
+    # Every input active with s = 0 by default, the pattern that draws most
     generator = random.Random(seed)
     program = Program()
     if pattern not in POWER_PATTERNS:

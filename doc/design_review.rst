@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of SYLMAC was reviewed before design by reviewers who had only the specification and the plan, and who worked concrete failing cases through it by hand. A second review of the plan and the specification added four cases. The table keeps each finding with its severity, the fix or the reason for none, the run that covers it and the result of that run in this project. Every result is from the schematic with estimated wire loads, because no block is drawn yet.
+The plan of SYLMAC was reviewed before design by reviewers who had only the specification and the plan, and who worked concrete failing cases through it by hand. A second review of the plan and the specification added four cases, and a review of the first circuit and of the plan for the layout and the model added nine more. The tables keep each finding with its severity, the fix or the reason for none, the run that covers it and the result of that run in this project. The first two tables give the results of the first circuit, from its schematic with estimated wire loads. The third gives the results of the present circuit, whose column is drawn and simulated from its extraction in every whole-circuit bench.
 
 First review
 ------------
@@ -33,7 +33,7 @@ First review
    * - R4
      - Integer dot products sat on the conversion thresholds, and the planned noise source was an ideal source inside the IP.
      - Serious
-     - An offset capacitor on TOPN switched from VREF to VSS after SAMPLE opens. It is 0.5 Cu here, see case 2 below.
+     - An offset capacitor on TOPN switched from VREF to VSS after SAMPLE opens. It was 0.5 Cu in the first circuit (case 2 below) and is split into a quarter unit before the sign decision and a half unit after it since R14.
      - function, dotproduct and latency; latency reports every decision resolved before its latch edge at ss, -40 C and 85 C.
    * - R5
      - The skew corners were the reverse of this kit's.
@@ -96,7 +96,7 @@ Second review
    * - 2
      - With a quarter-LSB offset and a gain of 0.5, s = +1 converted to code 0, which has no sign.
      - Serious
-     - The offset capacitor is 0.5 Cu, so the code is floor(g s + 0.5) and s = +1 stays positive down to a gain of 0.5. The measured gain floor is 0.68 at fs. The sign row counts code > 0 for s > 0 and code < 0 for s < 0.
+     - The offset capacitor was made 0.5 Cu, so the code was floor(g s + 0.5) and s = +1 stayed positive down to a gain of 0.5. The measured gain floor is 0.68 at fs. The sign row counts code > 0 for s > 0 and code < 0 for s < 0. R14 later split the offset.
      - dotproduct sign row at every corner: 0 sign errors and 0 falling steps at tt, ss, ff, sf and fs.
    * - 3
      - The n-well of the VDD-side rail switch sat on VWLR and was forward biased by VDD - VWL outside writes.
@@ -108,3 +108,63 @@ Second review
      - Serious
      - A READY output is high exactly when START or WE will be accepted at the next rising edge. WE wins when both are high. DONE falls when START is accepted.
      - logic bench: 0 failures over 92 conversions and 82 writes, including both-high and refused pulses.
+
+Review of the first circuit, the layout plan and the model plan
+---------------------------------------------------------------
+
+The first circuit was reviewed as netlists, benches and waveforms, and the plan for drawing the column and for the model was worked through with concrete cases. Unless a result says otherwise, it comes from the present circuit with the column extracted, run with `signoff sim signoff/sylmac.toml BENCH --corner CORNER` (or `signoff/column.toml` for the column's own row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R13
+     - The power bench used random, half-active inputs. With every input active the first circuit drew 61.1 uW at tt, because each selected cell's divider foot was fully on at VWL and its load fed the stored-low node with about 7 uA.
+     - Serious
+     - The power bench selects every row in each conversion with a checkerboard of weights, which draws most of the patterns compared in the analog power write-up. The foot is a 0.42/6 um nfet that sinks only 0.7 uA at VWL, the diode is 0.42/2 um so that the load gate recovers within ns, and the loads are low-Vt 0.42/8 um pfets, which keep the hold margin.
+     - power at tt: 42.5 uW with every input active (VDD 38.2, VWL 3.9, VREF 0.4 uW). hold at sf and ff, 1.62 V and 1.98 V: margin 121 to 1833 (schematic cell). standby at ff: 1.62 uA.
+   * - R14
+     - At fs the code gain is 0.68, so with a half-unit offset s = +1 and s = -1 lay 3.8 mV from their thresholds against a comparator offset sigma of 3.4 mV. Two of 16 mismatch samples read s = -1 as 0.
+     - Serious
+     - The offset is split. A quarter-unit plate on TOPN moves before the sign decision, and the bit-3 groups are 7.5 units on TOPP and 8.5 units on TOPN, so that the later decisions see three quarters of a unit. s = +1 and s = -1 then lie (g - 0.25) LSB from their thresholds.
+     - Project row sign_mismatch (one active row, fs and ss, 16 fixed-seed samples): 0 sign errors at both corners on the schematic, smallest comparator input 8.1 mV (ss) and 9.1 mV (fs), 2.4 and 2.7 sigma of the offset near VDD. The nominal run at fs on the extracted column gives 9.1 mV. The margin is below the architecture's three sigma, see the comparator write-up.
+   * - R15
+     - .ci/run took 53 to 71 minutes before the extracted column, its analog configuration and the sign row were added.
+     - Serious
+     - ngspice's analog time-step tolerance is restored under d_cosim, steps may reach 4 ns, every program has one reset cycle and stops after the last DONE, and the ripple bench groups its phases by dot product (28 writes instead of 96).
+     - The CI time write-up gives the cost of every bench before and after. The last .ci/run time is in the README.
+   * - R16
+     - The access bench timed only the falling stored node of one write.
+     - Minor
+     - Both stored nodes are timed for writes of both values, and write_ns is the later.
+     - access at all five corners: 21.0 to 24.2 ns, set by the rising node, which finishes through the load about 1 to 4 ns after the 20 ns write wordline falls. The falling node takes 10.2 to 12.6 ns.
+   * - R17
+     - Nothing said whether stability or start-up rows apply.
+     - Minor
+     - The README states that SYLMAC has no feedback amplifier and no self-biased block and names what is biased from outside.
+     - README.
+   * - R18
+     - Probes of the column's inner nets built in a control loop, or reached through an instance inside another, are not renamed once the column is extracted.
+     - Serious
+     - Every probe of a cell node is written out through an instance at the top of its deck (disturb, access, lsb). The layout fault is aimed at LVS.
+     - test_benches_write_inner_probes_out_by_name. column_disturb and disturb on the extracted column. The layout fault cross_coupling_short_of_gate fails the column's LVS.
+   * - R19
+     - Each count carries about 7.5 mV of charge moved at the wordline edges, which a model of current, window and capacitance alone misses, and the LSB and VREF typed into the benches can drift from the circuit.
+     - Serious
+     - Project rows lsb_typed and vref_typed hold the lsb bench at tt, on the extracted column, within 2 % of the typed LSB and of the DAC step. The model's edge-charge term is part of the model, which is not built yet.
+     - lsb at tt: LSB 22.76 mV against 22.76 mV typed, DAC step within 0.04 %. The model stands on the pending list.
+   * - R20
+     - Disturb on a bare column tests a circuit that never occurs.
+     - Serious
+     - column_disturb runs the whole-circuit disturb deck (wordline drivers at VWL, write driver, sampling switches, CDAC, comparator, kit buffers, the conversion's own sequence) with the drawn column extracted and its neighbours as schematics.
+     - column_disturb at ss and ff, 30 samples each, in the column's configuration.
+   * - R21
+     - The routed sar_control in the standby bench would triple its devices and pass the run time-out.
+     - Serious
+     - The synthesized logic is to run only in a short standby bench of its own. Not built yet.
+     - The pending row standby_synthesized_logic.

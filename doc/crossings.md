@@ -30,4 +30,4 @@ The locked corners pair slow devices with cold and the low supply, and fast devi
 | comparator | comparator, decision time for 1.5 mV (ns) | 2.28 | 2.40 | 1.76 | 3.56 | 2.56 | 2.32 | within the 5 ns budget |
 | wl_array | rail, VWL away from its level (%) | 0.0000003 | 0.0003 | 0.0006 | 0.0000003 | 0.0000003 | 0.0003 | at most 1 % |
 
-No block stopped working or missed a row at a crossing. Two figures move far enough to note. At ff_hot_low the LSB is 1.49 times typical and sixteen counts take the line to 1.09 V, which is still 0.24 V above VWL, so the stored-high access devices stay off. The sixteen-row wordline rise takes up to 3.7 ns at sf_cold_low against 1.8 ns at fs, because the low supply and cold slow the driver's low-Vt pull-up less than its nfet load, and it still ends well inside the 10 ns between the wordline rise and the start of evaluation.
+No block stopped working or missed a row at a crossing. Two figures move far enough to note. At ff_hot_low the LSB is 1.49 times typical and sixteen counts take the line to 1.09 V, which is still 0.24 V above VWL, so the stored-high access devices stay off. The sixteen-row wordline rise takes up to 3.7 ns at sf_cold_low against 1.8 ns at fs, because sf slows the pfet that pulls each wordline up, and it still ends well inside the 10 ns between the wordline rise and the start of evaluation.

@@ -3,9 +3,12 @@
 .include $ROOT/benches/include/sylmac_bench.spice
 .include $ROOT/build/stimulus/sign_mismatch.spice
 
-.tran 1n {tstop}
+.tran 1n {tstop} 0 4n
 
 .control
+* Restore the analog time-step tolerance (trtol 7), which ngspice lowers to 1 whenever an XSPICE
+* device is present. This saves about a third of the iterations (CI time, Before and after).
+set xtrtol=7
 save done code0 code1 code2 code3 code4 xdut.topp xdut.topn xdut.cmp_clk
 run
 write sign_mismatch.raw done code0 code1 code2 code3 code4 xdut.topp xdut.topn xdut.cmp_clk

@@ -317,7 +317,7 @@ def test_levels_without_lsb_fail(tmp_path):
         measure.levels(path)
 
 
-@pytest.mark.xfail(strict=True, reason="the typical LSB is 22.2 mV, above the planned 12 to 20 mV; listed in signoff/pending")
+@pytest.mark.xfail(strict=True, reason="the typical LSB is 22.8 mV, above the planned 12 to 20 mV; listed in signoff/pending")
 def test_shared_levels_read():
     values = measure.levels(pathlib.Path(__file__).parents[1] / "benches/include/levels.spice")
     assert 0.012 <= values["lsb"] <= 0.020

@@ -57,6 +57,17 @@ proc port_um {name layer x0 y0 x1 y1} {
     port make
 }
 
+# Label the vertical metal 2 rails at the bottom edge
+proc rail_ports {names} {
+    global width axis
+    set places [dict create BL {1.22 1.60} BLB [list [expr {$width - 1.60}] [expr {$width - 1.22}]] \
+        VDD [list [expr {$axis - 0.20}] [expr {$axis + 0.20}]] VSS {0.0 0.40}]
+    foreach name $names {
+        lassign [dict get $places $name] x0 x1
+        port_um $name m2 $x0 0.0 $x1 0.40
+    }
+}
+
 # Vertical transistor: channel along y, gate band across the strip
 proc strip_fet {diff x w y0 l side {channel ""}} {
     global sd
@@ -188,11 +199,9 @@ box values [expr {$width - 1.475}]um 0.46um [expr {$width - 1.145}]um 0.63um
 label QB FreeSans 0.1um 0 0 0 c li
 
 # ports
-port_um BL m2 1.22 0.0 1.60 0.40
-port_um BLB m2 [expr {$width - 1.60}] 0.0 [expr {$width - 1.22}] 0.40
+rail_ports {BL BLB}
 port_um WL m1 0.0 7.885 0.40 8.115
-port_um VDD m2 [expr {$axis - 0.20}] 0.0 [expr {$axis + 0.20}] 0.40
-port_um VSS m2 0.0 0.0 0.40 0.40
+rail_ports {VDD VSS}
 save bitcell10t
 
 # Half of the precharge; the equalizer straddles the axis
@@ -258,10 +267,9 @@ load precharge
 precharge_half 1
 precharge_half -1
 paint_um m1 0.0 3.435 $width 3.665
-port_um BL m2 1.22 0.0 1.60 0.40
-port_um BLB m2 [expr {$width - 1.60}] 0.0 [expr {$width - 1.22}] 0.40
+rail_ports {BL BLB}
 port_um PRE_N m1 0.0 3.435 0.40 3.665
-port_um VDD m2 [expr {$axis - 0.20}] 0.0 [expr {$axis + 0.20}] 0.40
+rail_ports {VDD}
 save precharge
 
 # Column: precharge next to the sampling switches, then rows 0 to 15
@@ -275,11 +283,9 @@ for {set row 0} {$row < 16} {incr row} {
     identify xcell$row
     port_um WL$row m1 0.0 [expr {$y + 7.885}] 0.40 [expr {$y + 8.115}]
 }
-port_um BL m2 1.22 0.0 1.60 0.40
-port_um BLB m2 [expr {$width - 1.60}] 0.0 [expr {$width - 1.22}] 0.40
+rail_ports {BL BLB}
 port_um PRE_N m1 0.0 3.435 0.40 3.665
-port_um VDD m2 [expr {$axis - 0.20}] 0.0 [expr {$axis + 0.20}] 0.40
-port_um VSS m2 0.0 0.0 0.40 0.40
+rail_ports {VDD VSS}
 save column
 
 quit -noprompt

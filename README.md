@@ -2,7 +2,7 @@
 
 SYLMAC is a signed binary dot-product column for the SKY130 process. It stores sixteen weights w(i) = +1 or -1 in voltage-divider-bias current-source 10T cells, takes sixteen binary inputs X(i) and returns the dot product s = sum of w(i) X(i) as a 5-bit two's-complement code 150 ns after evaluation starts, on a 50 MHz clock and a 1.62 to 1.98 V supply that it may share with noisy column logic. It is meant for the feature layer of an image sensor, next to the pixel columns.
 
-The active inputs raise their wordlines together for one clock period. Every matching cell discharges BL and every opposed cell discharges BLB by one count (about 21 mV at typical), so the bitline difference carries s and common-mode movement cancels. The pair is sampled onto a differential capacitor DAC and converted by a StrongARM comparator under a synchronous SAR sequencer.
+The active inputs raise their wordlines together for one clock period. Every matching cell discharges BL and every opposed cell discharges BLB by one count (about 23 mV at typical), so the bitline difference carries s and common-mode movement cancels. The pair is sampled onto a differential capacitor DAC and converted by a StrongARM comparator under a synchronous SAR sequencer.
 
 ```
  X[15:0] START WE WADDR[3:0] WDIN CLK RST_N            CODE[4:0] DONE READY
@@ -71,7 +71,7 @@ Both commands install the Python packages that they need and build the netlists,
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with column logic |
 | VDDL | supply | logic supply of the sequencer and interface buffers, same voltage as VDD |
 | VWL | reference in | compute wordline level, 0.85 V, through at most 200 ohm |
-| VREF | reference in | DAC reference, 0.385 V, through at most 200 ohm |
+| VREF | reference in | DAC reference, 0.418 V, through at most 200 ohm |
 | CLK | in | 50 MHz; may stop only while the sequencer is idle |
 | RST_N | in | asynchronous reset, active low, forces idle |
 | START | in | begins a conversion with X sampled at the same rising edge |
@@ -92,12 +92,12 @@ A conversion takes ten clock cycles, C0 to C9, so back-to-back conversions run a
 | C0 rise | the selected wordlines rise to VWL while precharge still holds the lines |
 | C0 fall | precharge is released and evaluation starts |
 | C1 fall | the wordlines fall and evaluation ends |
-| C2 | SAMPLE opens at the rising edge; the half-LSB offset capacitor switches at the falling edge |
+| C2 | SAMPLE opens at the rising edge; the quarter-unit offset capacitor switches at the falling edge |
 | C3 to C7 | five comparisons, strobed in the high half, latched at the falling edge; C3 gives the sign |
 | C8 rise | CODE is registered, DONE rises, SAMPLE closes and precharge starts |
 | C9 | precharge; READY is high |
 
-The code is floor(s + 0.5) clipped to -16 to 15, so at typical it equals s for every s except +16, which gives 15.
+The sign decision sees the sampled difference raised by a quarter of an LSB, and every later decision sees it raised by three quarters, because the bit-3 groups are 7.5 units on TOPP and 8.5 units on TOPN. With a gain g of DAC units per count the code is therefore min(-1, floor(g s + 0.75)) when g s + 0.25 is negative and floor(g s + 0.75) otherwise, clipped to 15. s = +1 and s = -1 then keep their sign down to a gain of 0.25. At typical the measured gain is about 1.04, so s = +7 to +14 read one code high (see the note Codes one high at typical).
 
 ## Layout of the repository
 
@@ -111,5 +111,6 @@ The code is floor(s + 0.5) clipped to -16 to 15, so at typical it equals s for e
 | benches/ | ngspice benches of the specification rows, and block benches under blocks/ |
 | sylmac/ | stimulus generator, raw-file reader and measurement code |
 | tests/ | pytest cases, their inputs in cases/, and planted faults in faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic Tcl script that draws the column, and the script of its picture |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, the design review and the block write-ups |

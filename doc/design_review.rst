@@ -132,7 +132,7 @@ The first circuit was reviewed as netlists, benches and waveforms, and the plan 
      - At fs the code gain is 0.68, so with a half-unit offset s = +1 and s = -1 lay 3.8 mV from their thresholds against a comparator offset sigma of 3.4 mV. Two of 16 mismatch samples read s = -1 as 0.
      - Serious
      - The offset is split. A quarter-unit plate on TOPN moves before the sign decision, and the bit-3 groups are 7.5 units on TOPP and 8.5 units on TOPN, so that the later decisions see three quarters of a unit. s = +1 and s = -1 then lie (g - 0.25) LSB from their thresholds.
-     - Project row sign_mismatch (one active row, fs and ss, 16 fixed-seed samples): 0 sign errors at both corners on the schematic, smallest comparator input 8.1 mV (ss) and 9.1 mV (fs), 2.4 and 2.7 sigma of the offset near VDD. The nominal run at fs on the extracted column gives 9.1 mV. The margin is below the architecture's three sigma, see the comparator write-up.
+     - Project row sign_mismatch (one active row, fs and ss, 16 fixed-seed samples). On the schematic with the first cell: 0 sign errors at both corners. On the extracted column with the present cell: sample 14 reads s = -1 as 0 at fs and at ss with 9.9 and 8.6 mV at the sign decision, and the other 15 samples hold. Not closed: the row stands pending with three recorded attempts, and a comparator whose offset is its input pair's is the next way in.
    * - R15
      - .ci/run took 53 to 71 minutes before the extracted column, its analog configuration and the sign row were added.
      - Serious

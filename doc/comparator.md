@@ -79,7 +79,9 @@ With mismatch on, errors and decision_ns in the sample runs count the +-1.5 mV s
 
 The offset of a comparison at the highest common mode decides the sign of single-row reads. With one active row both lines stay within about 12 mV of VDD, so s = -1 is decided by the sign comparison in C3 at the offset of the VDD row above. s = +1 is decided by the last comparison in C7, after the DAC has lowered both plates by about 0.16 V, where the offset is that of the VDD - 0.12 V row. The capacitor DAC places the sign threshold a quarter LSB and the later thresholds three quarters of an LSB below a whole count, so both values lie (g - 0.25) LSB from their thresholds, where g is the code gain of the corner (0.68 at fs and 0.69 at ss).
 
-The sign_mismatch bench writes +1 to row 0 and -1 to row 1 and converts each row alone through the whole circuit. Besides the sign errors, it prints the smallest |V(TOPP) - V(TOPN)| just before any strobe of each conversion, which is the margin before the comparator's own offset. The figures below are from the schematic, with `signoff sim signoff/sylmac.toml sign_mismatch --corner CORNER --samples N -j 2` (N = 0 for the nominal run, 16 for the mismatch run). The margin in sigma is taken against the offset rows above (tt, 30 samples), because the comparator offset was not sampled at fs or ss.
+The sign_mismatch bench writes +1 to row 0 and -1 to row 1 and converts each row alone through the whole circuit. Besides the sign errors, it prints the smallest |V(TOPP) - V(TOPN)| just before any strobe of each conversion, which is the margin before the comparator's own offset. The margin in sigma is taken against the offset rows above (tt, 30 samples), because the comparator offset was not sampled at fs or ss.
+
+The first table is from the schematic with the first cell and estimated wire loads, made with `signoff sim signoff/sylmac.toml sign_mismatch --corner CORNER --samples N -j 2` (N = 0 for the nominal run, 16 for the mismatch run).
 
 | Figure | fs | ss |
 |---|---|---|
@@ -91,7 +93,15 @@ The sign_mismatch bench writes +1 to row 0 and -1 to row 1 and converts each row
 | smallest input of s = -1, 16 samples | 9.10 mV (2.7 sigma) | 8.10 mV (2.4 sigma) |
 | smallest input of s = +1, 16 samples | 8.17 mV (3.3 sigma) | 7.65 mV (3.1 sigma) |
 
-The sample inputs include the mismatch of the cells and the capacitors, and the comparator offset comes on top.
+The second is from the present cell with the column extracted, in the CI run of commit 65ead02 (16 samples at each corner).
+
+| Figure | fs | ss |
+|---|---|---|
+| sign errors, 16 samples | 1 (sample 14) | 1 (sample 14) |
+| input of s = -1 at the sign decision, 16 samples | 9.51 to 10.64 mV (2.8 to 3.1 sigma) | 8.39 to 9.34 mV (2.4 to 2.7 sigma) |
+| input of s = +1 at the last decision, 16 samples | 8.83 to 9.49 mV (3.6 to 3.8 sigma) | 7.97 to 8.60 mV (3.2 to 3.5 sigma) |
+
+The sample inputs include the mismatch of the cells and the capacitors, and the comparator offset comes on top. Sample 14 reads s = -1 as 0 at both corners, so its comparator offset at the sign decision exceeds 9.9 mV at fs. A smaller first offset of 0.15 unit raised that input to more than 11.7 mV and sample 14 still failed, so the row stands on the pending list with its three attempts recorded. The mismatch draws follow the order of the devices in the netlist, so a sample of the extracted column is not the same die as the sample of the same number on the schematic.
 
 With a single offset of half an LSB the same bench at fs, 16 samples, gave smallest inputs of 3.48 to 4.53 mV (about 1.1 sigma) and read s = -1 as code 0 in samples 2 and 14.
 

@@ -16,7 +16,7 @@ The offset is split between the sign decision and the later decisions. DOFS now 
 
 With a gain of exactly one the code is s for every s except +16. The code stays monotonic at every gain, because a value whose sign decision is negative can only give a code of -1 or below, and the quarter LSB keeps s = 0 off a tie.
 
-After the fix the same bench gave 0 sign errors in 16 samples at fs and at ss, with smallest comparator inputs of 8.17 to 9.32 mV at fs and 7.65 to 8.60 mV at ss (`signoff sim signoff/sylmac.toml sign_mismatch --corner CORNER --samples 16 -j 2`, schematic).
+After the fix the same bench gave 0 sign errors in 16 samples at fs and at ss, with smallest comparator inputs of 8.17 to 9.32 mV at fs and 7.65 to 8.60 mV at ss (`signoff sim signoff/sylmac.toml sign_mismatch --corner CORNER --samples 16 -j 2`, schematic with the first cell). On the extracted column with the present cell, sample 14 reads s = -1 as 0 at fs and at ss, while the other 15 samples hold (CI run of commit 65ead02). A first offset of 0.15 unit did not save it either. The three attempts are recorded with the row on the pending list.
 
 The later offset of three quarters costs accuracy at tt. The whole-circuit sweep (`signoff sim signoff/sylmac.toml dotproduct --corner tt`, schematic) now reads s = +5 to +14 one code high, so code_error is 1 against the specification's limit of 1, where it was 0 with the half-LSB offset. The sampled difference for those values therefore lies 0.25 to 0.5 LSB above s DAC units. Sign and monotonicity stay at 0 errors at tt and fs, the two corners that were rerun.
 

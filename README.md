@@ -18,33 +18,41 @@ The active inputs raise their wordlines together for one clock period. Every mat
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because no block is drawn yet. Each was produced by `signoff sim signoff/sylmac.toml BENCH --corner CORNER` on the bench named, except the logic and flow figures, which come from `make logic-check` and `make flow-check`. CI reruns every row with `signoff run`.
+The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circuit bench simulates its extracted netlist. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit 65ead02 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
 
-| Row | Limit | Result | Bench and corners |
-|---|---|---|---|
-| function_typical | 0 bit errors | 0 | function, tt |
-| function_corners | 0 bit errors | 0 at each corner | function, tt, ss, ff, sf, fs |
-| code_error | at most 1 code | 0, every code equals min(s, 15) | dotproduct, tt |
-| sign | 0 values | 0 at each corner | dotproduct, all five corners |
-| monotonic | 0 steps | 0 at each corner | dotproduct, all five corners |
-| disturb | 0 flipped bits | 0; lowest stored-high node 1.47 V at ff and 1.30 V at ss | disturb, ff and ss, 30 mismatch samples each |
-| ripple_zero | at most 0.5 LSB | 0.13 LSB | ripple, tt |
-| ripple_plus8, ripple_minus8 | at most 1 LSB | 0.035 and 0.031 LSB | ripple, tt |
-| conversion_time | at most 200 ns | 149.9 ns, every decision resolved | latency, ss at -40 C and 85 C |
-| analog_power | at most 50 uW | 42.5 uW | power, tt |
-| standby_current | at most 5 uA | 0.13 uA, weights read back | standby, ff; sar_control through d_cosim, see open items |
-| model_agreement | at most 0.5 LSB | not built | |
-| read_snm (stretch) | at least 200 mV | 657 mV | snm, ss |
-| read_access, write_access (reported) | | read 61 to 127 ns, write 9.4 to 10.7 ns | access, all five corners |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic |
-| flow_setup, flow_hold, flow_route | no negative slack, 0 violations | 1.920 ns, 0.218 ns, 0 | flow, sky130hd slow and fast Liberty with 5 % derate |
-| hold_margin (project) | at least 10 | 33 to 62 | hold, sf and ff at 1.62 V and 1.98 V, 85 C |
-| hold_sag (project) | at most 10 % | 0.06 % after 1 ms | hold, sf and ff at 1.62 V and 1.98 V, 85 C |
-| vwl_rest (project) | at most 1 % | 0.0006 % at ff, below 0.00002 % elsewhere | rail, all five corners |
+| Row | Limit | Result | Bench and corners | Netlist |
+|---|---|---|---|---|
+| function_typical | 0 bit errors | 0 | function, tt | extracted column |
+| function_corners | 0 bit errors | 0 at each corner | function, all five corners | extracted column |
+| code_error | at most 1 code | 1: s = +7 to +14 read one high, every other code equals min(s, 15) | dotproduct, tt | extracted column |
+| sign | 0 values | 0 at each corner | dotproduct, all five corners | extracted column |
+| monotonic | 0 steps | 0 at each corner | dotproduct, all five corners | extracted column |
+| disturb | 0 flipped bits | 0 in every sample; lowest stored-high node 1.77 V at ff and 1.47 V at ss | disturb, ff and ss, 30 mismatch samples each | extracted column |
+| column_disturb (drawn column) | 0 flipped bits | 0 in every sample, same lowest nodes; open on a tool limit, see open items | disturb, ff and ss, 30 samples, `signoff/column.toml` | extracted column |
+| ripple_zero | at most 0.5 LSB | 0.014 LSB | ripple, tt | extracted column |
+| ripple_plus8, ripple_minus8 | at most 1 LSB | 0.007 and 0.008 LSB | ripple, tt | extracted column |
+| conversion_time | at most 200 ns | 149.9 ns, every decision resolved | latency, ss at -40 C and 85 C | extracted column |
+| analog_power | at most 50 uW | 42.6 uW with every input active (VDD 38.2, VWL 3.9, VREF 0.4 uW) | power, tt | extracted column |
+| standby_current | at most 5 uA | 1.62 uA, weights read back | standby, ff; sar_control through d_cosim, see open items | extracted column |
+| model_agreement | at most 0.5 LSB | not built | | |
+| read_snm (stretch) | at least 200 mV | 647 mV | snm, ss | cell schematic |
+| ripple rows at every corner (stretch) | 0.5 and 1 LSB | at most 0.020 LSB | ripple, all five corners | extracted column |
+| read_access, write_access (reported) | | read 55 to 121 ns; write 21.0 to 24.2 ns, set by the rising stored node | access, all five corners | extracted column |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic | RTL in Icarus |
+| flow_setup, flow_hold, flow_route | no negative slack, 0 violations | 1.920 ns, 0.218 ns, 0 | flow, sky130hd slow and fast Liberty with 5 % derate | routed sar_control |
+| hold_margin (project) | at least 10 | 121 to 1833 | hold, sf and ff at 1.62 V and 1.98 V, 85 C | cell schematic |
+| hold_sag (project) | at most 10 % | 0.02 % after 1 ms | hold, sf and ff at 1.62 V and 1.98 V, 85 C | cell schematic |
+| vwl_rest (project) | at most 1 % | 0.0006 % at ff, below 0.00002 % elsewhere | rail, all five corners | schematic |
+| lsb_typed, vref_typed (project) | within 2 % | -0.003 % and +0.04 % | lsb, tt | extracted column |
+| sign_mismatch (project) | 0 values | 1 at fs and 1 at ss: sample 14 of 16 reads s = -1 as 0; pending with three recorded attempts | sign_mismatch, fs and ss, 16 mismatch samples each | extracted column |
 
-Other figures from the block benches, all schematic: the typical LSB is 20.98 mV and VREF 0.385 V (lsb, tt); the cell read current is 0.382 uA at tt and 0.68 to 1.27 times that over the corners, with a 1.5 to 2.0 % sigma over 64 cells (cell_current, cell_spread); the sixteen-row wordline rise is 1.3 ns at fs (access); the comparator decides within 3.7 ns at every corner for a 1.5 mV input, with an offset sigma of 2.5 to 3.4 mV and an estimated noise of 0.2 mV rms (comparator, comparator_noise); VWL droops by 0.04 mV at the start of evaluation (dotproduct, tt); the code gain against s runs from about 0.69 (ss) to 1.45 (ff) of typical, so codes away from zero differ from s at the other corners, where no code-error limit applies (dotproduct, all five corners).
+The drawn column passes DRC in KLayout and in Magic and matches its schematic in LVS, and so do bitcell10t and the precharge on their own (`signoff run signoff/column.toml`). The column is 13.8 um wide and 189 um long (2611 um2), and BL and BLB load 24.0 fF each in its extraction.
 
-The full table of rows, with their status, is printed by `signoff run signoff/sylmac.toml`. Open items are listed in `signoff/pending`.
+SYLMAC has no feedback amplifier and no self-biased block, so no stability or start-up row applies. VWL and VREF come from outside through the datasheet's 200 ohm. The cell's dividers hang from VDD through their diodes and are switched by the wordline, the comparator is a clocked latch, and the sampling switches and the DAC are switches driven by the sequencer.
+
+Other figures: the typical LSB is 22.76 mV and VREF 0.418 V (lsb, tt, extracted column); the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners, with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_current, cell_spread, cell schematic); the sixteen-row wordline rise is 1.8 ns at fs (access); the comparator decides within 3.7 ns at every corner for a 1.5 mV input, with an offset sigma of 2.5 to 3.4 mV over 30 samples at tt and an estimated noise of 0.2 mV rms (comparator, comparator_noise, schematic); VWL droops by 0.05 to 0.19 mV at the start of evaluation (dotproduct, all five corners). The code gain against s runs from about 0.69 (ss) to 1.5 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. At sf, s = 0 reads 1. Every block also works at the crossings of the specification's ranges (Crossings, schematic).
+
+The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -62,7 +70,17 @@ Run the tests (measurement code and the sequencer's testbench and reset test):
 make test
 ```
 
-Both commands install the Python packages that they need and build the netlists, the stimulus and the sequencer first. `signoff run signoff/sylmac.toml` runs every bench at its corners; in the last CI run its specification rows took 59 minutes on 8 cores. `.ci/run` does the whole check that CI runs, which took 71 minutes there.
+Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer and the column layout first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column. `.ci/run` does the whole check that CI runs. In the CI run of commit 65ead02 it took 31 minutes on 8 cores. The cost of each bench is given in CI time.
+
+The block benches at the crossings of the specification's ranges run with `make crossings`, outside CI.
+
+## Layout
+
+The column is drawn by a short Magic Tcl script, layout/column.tcl, which `make layout` runs into build/layout. The script draws bitcell10t once as two mirrored halves, steps it sixteen times above the precharge, and labels every port on metal in the top cell. BL and BLB run as a matched pair in metal 2, symmetric about the cell's axis, with VSS outside them and VDD on the axis, so each has the same metal, length, vias and neighbours. Every cell has its own n-well and substrate taps. The precharge sits at the end of the column that faces the sampling switches.
+
+`signoff extract signoff/column.toml column` matches the layout against spice/column.spice in a few seconds and writes the extracted netlist to build/extracted/column.spice. `make layout-png` draws the picture below from it.
+
+![Column layout](doc/figures/column_layout.png)
 
 ## Pins
 

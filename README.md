@@ -56,7 +56,7 @@ The full table of rows, with their status, is printed by `signoff run`. Open ite
 
 ## Getting started
 
-SYLMAC needs the tools of the `chip` machine image: ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys and OpenROAD-flow-scripts, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+SYLMAC needs the tools of the `chip` machine image: ngspice 45 with d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run a conversion sweep over all 33 dot products at the typical corner. It prints the code of every value and the figures of the sweep:
 

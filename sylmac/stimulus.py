@@ -86,9 +86,9 @@ class Program:
         self._edge(levels)
         self.idle(CONVERSION_CYCLES - 1)
 
-    def end_after_done(self):
-        # Stop one period after the last DONE; the codes are read 3 ns after it
-        self.stop = self.conversions[-1]["done_ns"] + PERIOD_NS
+    def end_after_done(self, hold_ns=PERIOD_NS):
+        # Stop hold_ns after the last DONE; the codes are read 3 ns after it
+        self.stop = self.conversions[-1]["done_ns"] + hold_ns
 
     def stop_ns(self):
         return self.stop if self.stop is not None else self.time + PERIOD_NS
@@ -269,19 +269,15 @@ def ripple_program():
     return program
 
 
-class _EndAtLastCode(Program):
-    def stop_ns(self):
-        return self.conversions[-1]["done_ns"] + CODE_HOLD_NS
-
-
 def sign_mismatch_program():
     # One row each for s = +1 and s = -1, the highest common mode at the sign decision.
     # The run ends once the second code is out, because the mismatch row runs it many times.
-    program = _EndAtLastCode(reset_cycles=1, lead_cycles=0)
+    program = Program()
     program.write(0, 1)
     program.write(1, -1)
     program.convert([0])
     program.convert([1])
+    program.end_after_done(CODE_HOLD_NS)
     return program
 
 

@@ -130,8 +130,7 @@ def sign_figures(codes, conversions):
     values = [conversion["s"] for conversion in conversions]
     if sorted(set(values)) != [-1, 1] or any(len(conversion["rows"]) != 1 for conversion in conversions):
         raise MeasureError("the sign run must read s = +1 and s = -1, each from one row")
-    errors = sum(1 for code, s in zip(codes, values) if code * s <= 0)
-    return {"sign_errors": errors}
+    return {"sign_errors": sign_errors(codes, conversions)}
 
 
 def strobe_inputs_mv(waves, conversions, vdd, prefix="xdut.", lead_ns=0.3):

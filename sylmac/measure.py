@@ -146,6 +146,7 @@ def strobe_inputs_mv(waves, conversions, vdd, prefix="xdut.", lead_ns=0.3):
         inputs.append([1000 * abs(float(np.interp(strobe - lead_ns, time, difference))) for strobe in inside])
     return inputs
 
+
 def vwl_droop_mv(waves, conversions):
     """Largest VWL drop at the start of evaluation against its value just before the wordlines rise."""
     time = waves.time * 1e9

@@ -84,3 +84,7 @@ Scaled by the ratio of time points, the specification's benches of the last CI r
 | with column disturb (40), sign_mismatch (about 10 with these settings) and 20 % more for the extracted column's parasitics | about 290 | about 59 min | about 95 min |
 
 The 8-core estimate keeps the last run's ratio of wall time to CPU time (53 minutes for 260 CPU-minutes). The 2-core estimate assumes that a run on a machine with two idle cores is about 1.75 times faster per process than under the full load of CI, which is the ratio between the CI figures and the figures above, and adds 10 minutes for the build, the tests and the flow. The parasitics figure is a guess, because the drawn column did not exist here.
+
+## Measured
+
+With every change above, the extracted column, its analog configuration and the sign_mismatch row in, `.ci/run` on a clean clone of commit 62bac37 (empty HOME, shared/ beside it, nothing else running) took 24 minutes on 8 cores and 153 CPU-minutes, user and system time of the whole run as /usr/bin/time reports it. The estimates above came out high, because they were scaled from runs made under the load of other jobs. On 2 cores the same work would take at least 77 minutes of CPU time per core, so about 80 to 90 minutes with the build, against the 120 that a landing may take.

@@ -18,7 +18,7 @@ The active inputs raise their wordlines together for one clock period. Every mat
 
 ## Results
 
-The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circuit bench simulates its extracted netlist. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit 62bac37 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
+The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circuit bench simulates its extracted netlist. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit fe50275 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
 
 | Row | Limit | Result | Bench and corners | Netlist |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ Run the tests (measurement code and the sequencer's testbench and reset test):
 make test
 ```
 
-Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer and the column layout first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column. `.ci/run` does the whole check that CI runs. In the CI run of commit 62bac37, on a clean clone with an empty HOME, it took 24 minutes on 8 cores and 153 CPU-minutes (user and system time of the whole run). The cost of each bench is given in CI time.
+Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer and the column layout first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column. `.ci/run` does the whole check that CI runs. In the CI run of commit fe50275, on a clean clone with an empty HOME, it took 27 minutes on 8 cores and 177 CPU-minutes (user and system time of the whole run); an earlier run of the same circuit at commit 62bac37 took 24 minutes and 153 CPU-minutes. The cost of each bench is given in CI time.
 
 The block benches at the crossings of the specification's ranges run with `make crossings`, outside CI.
 

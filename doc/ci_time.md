@@ -87,4 +87,4 @@ The 8-core estimate keeps the last run's ratio of wall time to CPU time (53 minu
 
 ## Measured
 
-With every change above, the extracted column, its analog configuration and the sign_mismatch row in, `.ci/run` on a clean clone of commit 62bac37 (empty HOME, shared/ beside it, nothing else running) took 24 minutes on 8 cores and 153 CPU-minutes, user and system time of the whole run as /usr/bin/time reports it. The estimates above came out high, because they were scaled from runs made under the load of other jobs. On 2 cores the same work would take at least 77 minutes of CPU time per core, so about 80 to 90 minutes with the build, against the 120 that a landing may take.
+With every change above, the extracted column, its analog configuration and the sign_mismatch row in, `.ci/run` on a clean clone of commit 62bac37 (empty HOME, shared/ beside it, nothing else running) took 24 minutes on 8 cores and 153 CPU-minutes, user and system time of the whole run as /usr/bin/time reports it. A second run of the same circuit at commit fe50275 took 27 minutes and 177 CPU-minutes. The estimates above came out high, because they were scaled from runs made under the load of other jobs. On 2 cores the same work needs 77 to 89 minutes of CPU time per core, so about 80 to 95 minutes with the build, an estimate against the 120 that a landing may take.

@@ -1,0 +1,116 @@
+"""Model of the column and its converter"""
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from sylmac import model
+from sylmac.model_bench import dot_product_rows
+
+CURRENT = 0.4e-6
+WINDOW = 20e-9
+LINE = 0.5e-12
+VDD = 1.8
+
+
+def flat(current=CURRENT, capacitance=LINE, match=0.0, other=0.0):
+    """Parameters of a constant-current cell on a linear line, with no coupling, kick or droop."""
+    volts = list(np.linspace(1.0, VDD, 81))
+    return {
+        "vdd": VDD, "temperature_k": 300.0, "window_s": WINDOW,
+        "cell": {"line_v": volts, "current_a": [[current] * 81, [current] * 81],
+                 "vwl_gain_per_v": 6.0, "vdd_gain_per_v": 0.02},
+        "line": {"kick_v": [0.0, 0.0], "ground_f_poly": [[0.0, capacitance], [0.0, capacitance]],
+                 "coupling_f": 0.0, "sampling_gain": 1.0, "sampling_offset_v": 0.0,
+                 "dac_unit_v": CURRENT * WINDOW / LINE, "top_f": 0.5e-12},
+        "edge": {"held_v": [1.75, 1.4], "match_c": [[match, match], [match, match]],
+                 "other_c": [[other, other], [other, other]], "vwl_droop_v_16": 0.0},
+    }
+
+
+def test_constant_current_gives_s_i_t_over_c():
+    column = model.Column(flat())
+    for s in (-16, -7, -1, 0, 1, 9, 16):
+        active, plus = dot_product_rows(s)
+        assert column.split_v(active, plus) == pytest.approx(s * CURRENT * WINDOW / LINE, rel=1e-6, abs=1e-9)
+
+
+def test_factor_of_two_in_capacitance_is_caught():
+    single, double = model.Column(flat()), model.Column(flat(capacitance=2 * LINE))
+    assert double.split_v(16, 16) == pytest.approx(single.split_v(16, 16) / 2, rel=1e-6)
+    assert abs(double.split_v(16, 16) - 16 * CURRENT * WINDOW / LINE) > 0.4 * 16 * CURRENT * WINDOW / LINE
+
+
+def test_edge_charge_adds_per_count_and_doubles():
+    charge = 4e-15
+    once = model.Column(flat(current=0.0, match=charge))
+    twice = model.Column(flat(current=0.0, match=2 * charge))
+    assert once.split_v(16, 12) == pytest.approx(8 * charge / LINE, rel=1e-6)
+    assert twice.split_v(16, 12) == pytest.approx(2 * once.split_v(16, 12), rel=1e-6)
+
+
+def test_charge_on_both_lines_cancels():
+    column = model.Column(flat(current=0.0, match=3e-15, other=3e-15))
+    assert column.split_v(16, 13) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_swapping_lines_flips_the_sign():
+    parameters = flat(match=4e-15, other=0.3e-15)
+    parameters["cell"]["current_a"][1] = [1.1 * CURRENT] * 81
+    parameters["line"]["ground_f_poly"][1] = [0.0, 1.2 * LINE]
+    parameters["line"]["coupling_f"] = 2e-15
+    swapped = copy.deepcopy(parameters)
+    for table, key in (("cell", "current_a"), ("line", "ground_f_poly"), ("edge", "match_c"), ("edge", "other_c")):
+        swapped[table][key] = swapped[table][key][::-1]
+    column, mirror = model.Column(parameters), model.Column(swapped)
+    for plus in (3, 11, 16):
+        assert mirror.split_v(16, 16 - plus) == pytest.approx(-column.split_v(16, plus), rel=1e-6)
+
+
+def test_codes_follow_the_offset_thresholds():
+    unit = 0.02
+    cases = [(-16.3, -16), (-8.8, -9), (-8.7, -8), (-1.0, -1), (-0.3, -1), (-0.2, 0),
+             (0.2, 0), (0.3, 1), (7.2, 7), (7.3, 8), (14.3, 15), (16.0, 15)]
+    for units, code in cases:
+        assert model.convert(units * unit, unit) == code
+    assert model.convert(0.1 * unit, unit, offset=-0.5 * unit) == -1
+
+
+def test_dot_product_rows_both_parities():
+    assert dot_product_rows(16) == (16, 16)
+    assert dot_product_rows(-16) == (16, 0)
+    assert dot_product_rows(3) == (15, 9)
+    assert dot_product_rows(-1) == (15, 7)
+    with pytest.raises(ValueError):
+        dot_product_rows(17)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.load_parameters(tmp_path / "parameters.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(flat())[:-40])
+    with pytest.raises(model.ModelError):
+        model.load_parameters(path)
+
+
+@pytest.mark.parametrize("table, key, value", [
+    ("line", "coupling_f", "0.1p"),
+    ("cell", "current_a", [[1e-7] * 81]),
+    ("edge", "held_v", [1.75, float("nan")]),
+    ("line", "top_f", None),
+])
+def test_wrong_parameter_fails(tmp_path, table, key, value):
+    parameters = flat()
+    if value is None:
+        del parameters[table][key]
+    else:
+        parameters[table][key] = value
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(model.ModelError):
+        model.load_parameters(path)

@@ -10,7 +10,7 @@ CELLS := bitcell10t precharge wl_driver write_driver sample_switch dac_switch co
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 STIMULI := function dotproduct latency power standby ripple sign_mismatch
 
-.PHONY: all setup netlists stimulus layout layout-png test sweep cell-current crossings signoff clean
+.PHONY: all setup netlists stimulus layout layout-png test sweep cell-current crossings plots signoff clean
 
 all: netlists stimulus layout
 
@@ -43,11 +43,11 @@ stimulus: $(STIMULI:%=build/stimulus/%.json)
 build/stimulus/%.json: sylmac/stimulus.py
 	$(PYTHON) -m sylmac.stimulus build/stimulus $*
 
-# Python packages that the measurement code and its tests import
+# Python packages that the measurement code, the figure script and their tests import
 setup:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null \
-	  || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest \
-	  || $(PYTHON) -m pip install -q --disable-pip-version-check --break-system-packages numpy pytest
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null \
+	  || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib \
+	  || $(PYTHON) -m pip install -q --disable-pip-version-check --break-system-packages numpy pytest matplotlib
 
 # Measurement tests and the sequencer benches
 test: setup all cosim
@@ -70,6 +70,14 @@ CROSSING_BENCHES := cell_current write_ratio access lsb cdac comparator rail hol
 crossings: netlists
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner | head -1; done; done
+
+# Datasheet figures from a signoff run and the model's report; outside CI
+PLOT_RUN ?= build/signoff/sylmac
+PLOT_REPORT ?= build/model/report.json
+PLOT_FIGURES ?= code_vs_s bitline_vs_s code_error_histogram
+plots: setup
+	$(PYTHON) doc/figures/plot_figures.py --run $(PLOT_RUN) --report $(PLOT_REPORT) --only $(PLOT_FIGURES) \
+	  --run-label "$(PLOT_RUN_LABEL)" --report-label "$(PLOT_REPORT_LABEL)"
 
 signoff: setup all cosim
 	$(SIGNOFF) run $(CONFIG)

@@ -74,6 +74,12 @@ Both commands install the Python packages that they need and build the netlists,
 
 The block benches at the crossings of the specification's ranges run with `make crossings`, outside CI.
 
+The integrator's view of the IP (pins, timing, reference inputs and results) is in the SYLMAC datasheet. Its figures are drawn by `make plots`, outside CI, from the folder of a `signoff run signoff/sylmac.toml` (build/signoff/sylmac unless PLOT_RUN names another) and from the model's report (build/model/report.json, or PLOT_REPORT). The script fails if an input is missing or garbled, and no figure may exceed 200 KB. Until the model runs, draw only the code plot, and name the run at the foot of the figure:
+
+```
+make plots PLOT_FIGURES=code_vs_s PLOT_RUN_LABEL="CI run of commit COMMIT, dotproduct bench, extracted column"
+```
+
 ## Layout
 
 The column is drawn by a short Magic Tcl script, layout/column.tcl, which `make layout` runs into build/layout. The script draws bitcell10t once as two mirrored halves, steps it sixteen times above the precharge, and labels every port on metal in the top cell. BL and BLB run as a matched pair in metal 2, symmetric about the cell's axis, with VSS outside them and VDD on the axis, so each has the same metal, length, vias and neighbours. Every cell has its own n-well and substrate taps. The precharge sits at the end of the column that faces the sampling switches.
@@ -131,4 +137,4 @@ The sign decision sees the sampled difference raised by a quarter of an LSB, and
 | tests/ | pytest cases, their inputs in cases/, and planted faults in faults/ |
 | layout/ | the Magic Tcl script that draws the column, and the script of its picture |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes, the design review and the block write-ups |
+| doc/ | the datasheet, design notes, the design review, the block write-ups, and the figures with the script that draws them |

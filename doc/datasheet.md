@@ -1,0 +1,180 @@
+# SYLMAC datasheet
+
+SYLMAC is a signed binary dot-product column for SKY130. It stores sixteen weights w(i) = +1 or -1 in voltage-divider-bias current-source 10T cells, takes sixteen binary inputs X(i) and returns the dot product s = sum of w(i) X(i), from -16 to +16, as a 5-bit two's-complement code. A conversion takes ten cycles of a 50 MHz clock, so you can run 5 M conversions per second. The column runs from the same 1.62 to 1.98 V supply as the image sensor's column logic, and the differential bitline pair rejects the common-mode disturbance that this logic puts on the supply.
+
+The active inputs raise their wordlines together for one clock period. Each cell whose weight is +1 discharges BL by one count and each cell whose weight is -1 discharges BLB, so the difference V(BLB) - V(BL) carries s. The pair is sampled onto a differential capacitor DAC and converted by a StrongARM comparator under the SAR sequencer sar_control. Two reference inputs set the scale: VWL is the wordline level during a conversion and so sets the cell current, and VREF sets the DAC step.
+
+## Using SYLMAC
+
+After power-up, hold RST_N low, then release it. READY rises at the first rising edge of CLK after the release. The weights are not reset, so you must write all sixteen before the first conversion. A weight is written by raising WE with its row on WADDR and its value on WDIN (1 stores +1) at a rising edge where READY is high. A conversion is started by raising START with the inputs on X at a rising edge where READY is high. CODE is valid once DONE rises, eight cycles later.
+
+The code follows s with a gain g that depends on the corner and is not trimmed. At the typical corner g is about 1.04 (the codes fit 1.036 to 1.042), and the code is min(s, 15) except that s = +7 to +14 read one code high. At the other corners the code keeps the sign of every nonzero s and is monotonic in s, but its gain runs from about 0.69 (ss) to 1.5 (ff) and its error is not limited. At sf, s = 0 reads 1. The sequencer lowers every threshold by part of an LSB, so that no value sits on a tie. The sign decision sees s raised by a quarter of an LSB and every later decision by three quarters. The code is therefore floor(g s + 0.75) when g s + 0.25 is positive or zero and min(-1, floor(g s + 0.75)) otherwise, clipped to -16 and 15.
+
+![Output code against s at every corner](figures/code_vs_s.png)
+
+*Output code against s at every corner, with the ideal min(s, 15). CI run of commit fe50275, dotproduct bench, whole circuit with the extracted column.*
+
+## Pins
+
+| Pin | Direction | Level | Meaning |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | Analog supply, shared with the column logic |
+| VDDL | supply | same voltage as VDD | Supply of sar_control and its interface buffers |
+| VSS | supply | 0 V | Ground, common to VDD and VDDL |
+| VWL | reference in | 0.85 V | Wordline level during a conversion |
+| VREF | reference in | 0.418 V | DAC reference, set from the typical LSB |
+| CLK | in | CMOS on VDDL | 50 MHz clock. It may stop only while READY is high. |
+| RST_N | in | CMOS on VDDL | Asynchronous reset, active low. It forces idle at once and clears CODE, DONE and READY. |
+| START | in | CMOS on VDDL | Starts a conversion at a rising edge where READY is high and WE is low |
+| X[15:0] | in | CMOS on VDDL | Binary inputs, sampled at the edge that accepts START. X(i) = 1 raises row i. |
+| WE | in | CMOS on VDDL | Writes one weight at a rising edge where READY is high. WE wins over START. |
+| WADDR[3:0] | in | CMOS on VDDL | Row of the weight to write, sampled with WE |
+| WDIN | in | CMOS on VDDL | Weight to write, sampled with WE. 1 stores +1 and 0 stores -1. |
+| CODE[4:0] | out | CMOS on VDDL | Two's-complement result, CODE[4] is the sign. Valid while DONE is high. |
+| DONE | out | CMOS on VDDL | Rises with CODE and falls at the edge that accepts the next START, or at reset |
+| READY | out | CMOS on VDDL | High when START or WE will be accepted at the next rising edge |
+
+The SPICE top level is the subcircuit sylmac, with its ports in the order VDD VDDL VSS VWL VREF CLK RST_N START WE WDIN WADDR0 to WADDR3 X0 to X15 CODE0 to CODE4 DONE READY, bit 0 of each bus first.
+
+CODE, DONE and READY are registers on the rising edge of CLK. Every whole-circuit bench loads each of them with a sky130_fd_sc_hd__buf_1 input, and the routed sar_control is timed with 20 fF on every output.
+
+## Timing
+
+### Conversion
+
+The rising edge that accepts START begins cycle C0. Every cycle starts at a rising edge of CLK.
+
+| Cycle | Edge | Action |
+|---|---|---|
+| C0 | rise | X is sampled. The selected wordlines rise to VWL while precharge still holds the bitlines. DONE and READY fall. |
+| C0 | fall | Precharge is released and evaluation starts |
+| C1 | fall | The wordlines fall and evaluation ends. The window is one full clock period whatever the duty cycle. |
+| C2 | rise | The sampling switches open and hold the bitline difference on the DAC |
+| C2 | fall | The quarter-LSB offset capacitor switches |
+| C3 | high, fall | Sign decision. The comparator is clocked in the high half and its decision is latched at the falling edge, after which the DAC moves. |
+| C4 to C6 | high, fall | Decisions for CODE[3] to CODE[1], each followed by a DAC step |
+| C7 | high, fall | Decision for CODE[0] |
+| C8 | rise | CODE is registered and DONE rises. The sampling switches close, precharge starts and the DAC returns to VREF. |
+| C9 | rise | READY rises. A START at the end of C9 begins the next C0. |
+
+| Parameter | Value |
+|---|---|
+| START edge to DONE | 8 clock periods (160 ns) |
+| Evaluation start to DONE | 149.9 ns against the specification's 200 ns (latency bench, ss at -40 C and 85 C, extracted column, CI run of commit fe50275) |
+| START edge to next START edge, back to back | 10 clock periods (200 ns, 5 M conversions per second) |
+| DONE high, back to back | C8 and C9 (2 periods) |
+
+CODE and DONE change only just after the C8 rising edge, and DONE falls just after the rising edge that accepts the next START. You can capture CODE at any rising edge at which DONE is high. With back-to-back conversions these are the C9 edge and the C0 edge of the next conversion. CODE itself holds until the next C8 edge, but DONE is the only signal that marks it valid.
+
+### START, WE and READY
+
+READY is a register. At a rising edge where READY is high, WE is accepted, or START if WE is low. At any other edge both are ignored, so you can hold START high to convert back to back, and a START or WE during a conversion or a write has no effect. If START and WE are both high at an accepted edge, the write is done, START is ignored and DONE stays high, so you can tell that START was not taken. READY is high in idle and in C9, and low from C0 to C8 and in the first two cycles of a write (W0 and W1).
+
+### Writes
+
+The rising edge that accepts WE begins cycle W0.
+
+| Cycle | Edge | Action |
+|---|---|---|
+| W0 | rise | WADDR and WDIN are sampled. The sampling switches open and precharge is released, so the write driver swings only the bare bitlines. The local wordline rail switches to VDD, the selected wordline rises and the write driver drives BL and BLB. READY falls. |
+| W1 | rise | The wordline falls and the rail returns to VWL. The write driver stays on for half a cycle, so that the access device's channel charge drains into a driven bitline rather than into the cell. |
+| W1 | fall | The write driver turns off, precharge resumes and the sampling switches close |
+| W2 | rise | READY rises after one cycle in which the rail settles back to VWL |
+| W3 | rise | First edge at which the next START or WE is accepted |
+
+A write therefore takes three clock periods from its edge to the next accepted operation, and sixteen writes take 960 ns. A write leaves CODE and DONE unchanged. The write access time, from the wordline to the later stored node at 90 % or 10 % of VDD, is 21.0 to 24.2 ns over the five corners (access bench, extracted column, CI run of commit fe50275). The function bench writes a checkerboard and its inverse through the sequencer and reads every row back without error at every corner (same run).
+
+### Clock, inputs and reset
+
+The conversion timing assumes a 50 MHz clock. The sequencer's testbench also passes with a high time of 35 % and 65 % of the period, but only the RTL was run at those duty cycles. You may stop CLK only while READY is high and START and WE stay low. Every analog control then holds its idle level: wordlines low, precharge on, sampling switches closed and the DAC at VREF. The standby bench holds CLK low there for 2 us and reads every weight back afterwards. Stopping the clock anywhere else can leave wordlines high with no precharge and erase the active weights.
+
+The routed sar_control is timed with its inputs (RST_N included) arriving 0.5 to 6.0 ns after a rising edge of CLK, and its outputs settled 4.0 ns before the next one, with a 5 % derate at the slow and fast Liberty corners. It meets them with 1.920 ns of setup slack and 0.218 ns of hold slack (flow, CI run of commit fe50275). Release RST_N inside the same input window, because its release must meet recovery to both clock edges. The whole-circuit benches drive every input through 1 kohm with 150 ps edges and change it at the falling edge before the rising edge that samples it.
+
+## Driving VWL and VREF
+
+Drive VWL and VREF from quiet DC sources. Every bench drives each through a source impedance of 200 ohm, and every figure in this datasheet assumes it. A different impedance was not simulated. Each pin is decoupled on chip:
+
+| Pin | Level | On-chip decoupling | Time constant with 200 ohm |
+|---|---|---|---|
+| VWL | 0.85 V | about 4 pF of nfet_01v8 gate (five 10 x 10 um devices in the wordline array) | 0.8 ns |
+| VREF | 0.418 V | 2.44 pF of cap_mim_m3_1 (three 20 x 20 um plates in the DAC) | 0.49 ns |
+
+VWL sets the cell read current and so the LSB. It is loaded mainly at the C0 rising edge, when the selected wordlines draw their gate charge. With every input active VWL delivers 0.91 pC per conversion on average (3.9 uW at 5 M conversions per second, power bench). The wordlines rise while precharge still holds the lines, so VWL recovers before evaluation starts. At the start of evaluation VWL is 0.05 to 0.19 mV below its level (dotproduct bench, every corner, extracted column, CI run of commit fe50275). The local wordline rail is switched to VDD only during writes. With WRITE low and every wordline low, VWL stays within 0.0006 % of its source level, so the rail switch does not pull on it (rail bench, every corner, schematic, same run). Only VWL = 0.85 V was characterised.
+
+VREF scales the DAC. One LSB is the typical-corner differential bitline step per count, and VREF is set so that one DAC unit equals it, which gives VREF = LSB x C(top) / Cu, where C(top) is the held top-plate node and Cu the unit capacitor. The lsb bench at tt on the extracted column gives an LSB of 22.76 mV and 0.418 V for VREF, which puts C(top) at about 18.4 Cu (CI run of commit fe50275). The LSB and VREF that the benches use agree with that bench within -0.003 % and +0.04 %, against a project limit of 2 %. No trim is applied, so a VREF error moves the code gain by the same fraction the other way (a VREF 1 % high gives a gain about 1 % low).
+
+## Corners
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss | slow | 1.62 V | -40 C | high |
+| ff | fast | 1.98 V | 85 C | low |
+| sf | fast nfet, slow pfet | 1.98 V | 85 C | typical |
+| fs | slow nfet, fast pfet | 1.62 V | -40 C | typical |
+
+The conversion time is also run at ss with 85 C.
+
+## Electrical characteristics
+
+Every figure below comes from the CI run of commit fe50275 (`signoff run signoff/sylmac.toml` inside the CI check), unless the row says otherwise. "Extracted column" means the whole circuit with the column simulated from its extracted layout and every other block from its schematic, with estimated wire loads between them. Transistors are the kit's, without mismatch unless samples are named. The model rows are not built yet. Their figures will come from the model's runs, and today they read "not yet run".
+
+| Parameter | Limit | Figure | Corners | Netlist | Run |
+|---|---|---|---|---|---|
+| Largest code error, \|code - min(s, 15)\| over the 33 values | at most 1 code | 1 (s = +7 to +14 read one high) | tt | extracted column | CI, fe50275 |
+| Nonzero values with the wrong sign | 0 | 0 | all five | extracted column | CI, fe50275 |
+| Steps of s where the code falls | 0 | 0 | all five | extracted column | CI, fe50275 |
+| Bit errors, write and read back of every row | 0 | 0 | all five | extracted column | CI, fe50275 |
+| Stored bits flipped with all sixteen wordlines on | 0 | 0 in 60 samples, lowest stored-high node 1.77 V (ff) and 1.47 V (ss) | ff and ss, 30 mismatch samples each | extracted column | CI, fe50275 |
+| Shift of the sampled difference by 100 mVpp 20 MHz square ripple on VDD, s = 0 | at most 0.5 LSB | 0.014 LSB at tt, at most 0.020 LSB at every corner | all five | extracted column | CI, fe50275 |
+| The same at s = +8 and -8 | at most 1 LSB | 0.007 and 0.008 LSB at tt, at most 0.014 LSB at every corner | all five | extracted column | CI, fe50275 |
+| Evaluation plus conversion, every decision resolved | at most 200 ns | 149.9 ns | ss at -40 C and 85 C | extracted column | CI, fe50275 |
+| Analog power at 5 M conversions per second, every input active | at most 50 uW | 42.6 uW | tt | extracted column | CI, fe50275 |
+| Standby current, clock stopped in idle | at most 5 uA | 1.62 uA, weights read back (sar_control as RTL, see below) | ff | extracted column | CI, fe50275 |
+| Sign of s = +1 and -1 from one row, with mismatch | 0 values | 1 at fs and 1 at ss (sample 14 of 16 reads s = -1 as 0), unmet | fs and ss, 16 mismatch samples each | extracted column | CI, fe50275 |
+| Single-row read static noise margin | at least 200 mV (stretch) | 647 mV | ss | cell schematic | CI, fe50275 |
+| Read access, wordline to a 50 mV split, one row | none | 55 to 121 ns | all five | extracted column | CI, fe50275 |
+| Write access, wordline to the later stored node at 90 % or 10 % of VDD | none | 21.0 to 24.2 ns | all five | extracted column | CI, fe50275 |
+| Typical LSB, differential bitline step per count | none | 22.76 mV | tt | extracted column | CI, fe50275 |
+| Model against transistors, V(BLB) - V(BL) over the 33 values | at most 0.5 LSB | not yet run | tt | model against extracted column | model bench, not yet run |
+| Code-error histogram over seeded random patterns | none | not yet run | all five | model | model report, not yet run |
+| Gain error | none | not yet run | all five | model | model report, not yet run |
+| Sign-error rate at s = +1 and -1 | none | not yet run | all five | model | model report, not yet run |
+
+The limits are the specification's, except the sign row under mismatch, which the project added, and the access and LSB rows, which are reported without a limit. The ripple limits bind at tt and are stretch rows at the other corners. The sign row under mismatch is not met. At the low-gain corners a single active row with weight -1 can read 0 when the comparator offset is large, and the row stands open with three recorded attempts. The figure script draws the model's bitline difference against the transistors and its code-error histograms once the model runs.
+
+## Power
+
+The analog power is what VDD, VWL and VREF deliver while SYLMAC converts back to back at 5 M conversions per second. The power bench runs eight conversions with every input active and a checkerboard of weights, after sixteen writes that lie outside the window. This pattern drew the most of those tried on the schematic (Analog power, Power by pattern). The figures are from tt, extracted column, CI run of commit fe50275.
+
+| Supply | Blocks | Power |
+|---|---|---|
+| VDD | cells and their dividers, precharge, write driver, wordline rail switches, sampling switches, DAC switch drivers, comparator | 38.2 uW |
+| VWL | wordline drivers and the gate charge of the selected access devices | 3.9 uW |
+| VREF | DAC bottom plates | 0.44 uW |
+| Analog power | | 42.6 uW, or 8.5 pJ per conversion |
+
+The VDD charge per conversion, counted from the C0 rising edge, shows where the column draws it:
+
+| Phase | Time from C0 rise | VDD charge |
+|---|---|---|
+| Wordlines up, precharge on | 0 to 10 ns | 0.06 pC |
+| Evaluation, selected cells' dividers | 10 to 30 ns | 0.56 pC |
+| Load gates recovering after the wordlines fall | 30 to 40 ns | 0.82 pC |
+| Precharge, comparator, DAC and sampling switches | 40 to 200 ns | 2.80 pC |
+
+A split of the VDD power between the blocks in the last phase was not measured. The power of VDDL, which feeds sar_control and its buffers, is not part of the analog power and was not measured during conversions. With the clock stopped, VDD, VWL, VREF and the interface buffers draw 1.62 uA at ff.
+
+## Not characterised
+
+- The Python model of the column is not built, so model agreement, the code-error histograms, the gain error per corner and the sign-error rate have no figure yet.
+- ngspice has no periodic noise analysis and its devices are silent in transient. No figure above includes noise. The comparator noise is only an estimate from .noise on its schematic.
+- No trim is applied. Every error above is untrimmed, and the code gain at corners other than tt is not held to a limit.
+- The sign of s = +1 and -1 under mismatch misses its row at fs and ss (one sample in sixteen at each).
+- The standby bench runs sar_control as RTL through d_cosim. Its synthesized kit cells, whose Liberty leakage is 2.7 uA at ff, 100 C, 1.95 V, are not simulated there yet.
+- Only the column is drawn. Every other block is a schematic with estimated wire loads, so the area of the whole IP is not known, and the column's own disturb row in its layout configuration is left open on a tool limit (the same deck on the same extraction passes in the whole circuit).
+- The typical LSB of 22.76 mV lies above the 12 to 20 mV that the architecture planned.
+- Only VWL = 0.85 V, VREF = 0.418 V, a 200 ohm source impedance and a 50 MHz clock were simulated on transistors. Ripple was applied to VDD only, not to VWL, VREF or VDDL.
+- Mismatch was run only where a row asks for it (disturb, sign under mismatch). The code transfer under mismatch is left to the model.
+
+Open items of the sign-off are listed in signoff/pending, and `signoff run signoff/sylmac.toml` prints every row with its status.

@@ -86,6 +86,7 @@ def read_codes(path):
             raise PlotError(f"{path}: code {code} for s = {s} is outside {CODE_MIN} to {CODE_MAX}")
         codes[s] = code
 
+    # Require every dot product exactly once
     if sorted(codes) != VALUES:
         missing = sorted(set(VALUES) - set(codes))
         extra = sorted(set(codes) - set(VALUES))
@@ -175,13 +176,13 @@ def save(figure, out, name):
     return path
 
 
-def plot_code_vs_s(run, out, label, corners=CORNERS):
+def plot_code_vs_s(run, out, label):
     codes = {corner: read_codes(pathlib.Path(run) / "spec" / "dotproduct" / corner / "post.log")
-             for corner in corners}
+             for corner in CORNERS}
 
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
     axes.plot(VALUES, [ideal_code(s) for s in VALUES], color="0.75", linewidth=5, label="ideal, min(s, 15)")
-    for corner in corners:
+    for corner in CORNERS:
         axes.plot(VALUES, codes[corner], marker="o", markersize=3, linewidth=1, color=COLOURS.get(corner),
                   label=corner)
     axes.set_xlabel("dot product s")
@@ -215,6 +216,7 @@ def plot_bitline_vs_s(model_path, out, label):
     upper.legend(loc="upper left", fontsize=8)
     upper.set_title(f"Differential bitline voltage, {model['corner']}")
 
+    # Show the difference against the specification's agreement limit
     lower.plot(VALUES, difference, marker="o", markersize=3, linewidth=1, color="tab:blue")
     for limit in (-AGREEMENT_LIMIT_LSB, AGREEMENT_LIMIT_LSB):
         lower.axhline(limit, color="tab:red", linestyle=":", linewidth=1)
@@ -236,13 +238,6 @@ def plot_code_error_histogram(report_path, out, label):
     corners = [corner for corner in CORNERS if corner in report["corners"]]
     corners += [corner for corner in report["corners"] if corner not in CORNERS]
     errors = sorted({error for corner in corners for error in report["corners"][corner]["histogram"]})
-    for corner in corners:
-        figures = report["corners"][corner]
-        total = sum(figures["histogram"].values())
-        say(f"{corner}: {total} patterns, gain error {figures['gain_error_pct']:+.2f} %, sign error rate "
-            f"{figures['plus_one']:.3g} at s = +1 and {figures['minus_one']:.3g} at s = -1")
-        if total != report["patterns"]:
-            say(f"note: the histogram of {corner} holds {total} patterns, the report says {report['patterns']}")
 
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
     width = 0.8 / len(corners)
@@ -250,6 +245,12 @@ def plot_code_error_histogram(report_path, out, label):
         figures = report["corners"][corner]
         histogram = figures["histogram"]
         total = sum(histogram.values())
+        say(f"{corner}: {total} patterns, gain error {figures['gain_error_pct']:+.2f} %, sign error rate "
+            f"{figures['plus_one']:.3g} at s = +1 and {figures['minus_one']:.3g} at s = -1")
+        if total != report["patterns"]:
+            say(f"note: the histogram of {corner} holds {total} patterns, the report says {report['patterns']}")
+
+        # Place the corners side by side around each code error
         offset = (index - (len(corners) - 1) / 2) * width
         shares = [100.0 * histogram.get(error, 0) / total for error in errors]
         axes.bar([error + offset for error in errors], shares, width=width, color=COLOURS.get(corner),

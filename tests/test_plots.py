@@ -33,6 +33,14 @@ def run_script(tmp_path, *options):
     return plot_figures.main(["--out", str(tmp_path / "figures"), *options])
 
 
+def changed_case(tmp_path, name, change):
+    record = json.loads((CASES / name).read_text())
+    change(record)
+    path = tmp_path / name
+    path.write_text(json.dumps(record))
+    return path
+
+
 # Example inputs
 
 def test_example_inputs_give_small_pngs(tmp_path, capsys):
@@ -113,10 +121,7 @@ def test_truncated_model_file_fails(tmp_path):
     (lambda record: record.__setitem__("s", list(range(16, -17, -1))), "s must be the integers"),
 ])
 def test_garbled_model_fails(tmp_path, change, message):
-    record = json.loads((CASES / "model_example.json").read_text())
-    change(record)
-    path = tmp_path / "model.json"
-    path.write_text(json.dumps(record))
+    path = changed_case(tmp_path, "model_example.json", change)
     with pytest.raises(plot_figures.PlotError, match=message):
         plot_figures.read_model(path)
 
@@ -130,9 +135,6 @@ def test_garbled_model_fails(tmp_path, change, message):
     (lambda record: record.__setitem__("corners", {}), "at least one corner"),
 ])
 def test_garbled_report_fails(tmp_path, change, message):
-    record = json.loads((CASES / "model_report_example.json").read_text())
-    change(record)
-    path = tmp_path / "report.json"
-    path.write_text(json.dumps(record))
+    path = changed_case(tmp_path, "model_report_example.json", change)
     with pytest.raises(plot_figures.PlotError, match=message):
         plot_figures.read_report(path)

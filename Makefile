@@ -10,7 +10,7 @@ CELLS := bitcell10t precharge wl_driver write_driver sample_switch dac_switch co
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 STIMULI := function dotproduct latency power standby ripple sign_mismatch
 
-.PHONY: all setup netlists stimulus layout layout-png test sweep cell-current crossings plots signoff clean
+.PHONY: all setup netlists stimulus layout layout-png test sweep cell-current crossings model-report plots signoff clean
 
 all: netlists stimulus layout
 
@@ -45,9 +45,9 @@ build/stimulus/%.json: sylmac/stimulus.py
 
 # Python packages that the measurement code, the figure script and their tests import
 setup:
-	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null \
-	  || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib \
-	  || $(PYTHON) -m pip install -q --disable-pip-version-check --break-system-packages numpy pytest matplotlib
+	@$(PYTHON) -c 'import numpy, scipy, pytest, matplotlib' 2>/dev/null \
+	  || $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib \
+	  || $(PYTHON) -m pip install -q --disable-pip-version-check --break-system-packages numpy scipy pytest matplotlib
 
 # Measurement tests and the sequencer benches
 test: setup all cosim
@@ -70,6 +70,15 @@ CROSSING_BENCHES := cell_current write_ratio access lsb cdac comparator rail hol
 crossings: netlists
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner | head -1; done; done
+
+# Model bench at every corner, then the model's code errors over random patterns; too long for CI
+MODEL_CORNERS := tt ss ff sf fs
+MODEL_RUNS := build/signoff/sylmac.sim.model/spec/model
+model-report: setup all
+	@for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner | head -1 && mkdir -p build/model/$$corner \
+	  && cp $(MODEL_RUNS)/$$corner/parameters.json $(MODEL_RUNS)/$$corner/model.json build/model/$$corner/ || exit 1; done
+	$(PYTHON) -m sylmac.model_report build/model build/model/report.json
 
 # Datasheet figures from a signoff run and the model's report; outside CI
 PLOT_RUN ?= build/signoff/sylmac

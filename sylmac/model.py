@@ -150,6 +150,18 @@ class Column:
     def sampled_v(self, active, plus, **options):
         return self.sampling_gain * self.split_v(active, plus, **options) + self.sampling_offset
 
+    def sign_margin_sigma(self):
+        """Distance of s = +1 and -1 from the sign threshold with one active row, over the whole offset sigma."""
+        if self.spread is None:
+            raise ModelError("no spread table for the sign margin")
+        margins = []
+        for plus, sign in ((1, 1), (0, -1)):
+            sampled = self.sampled_v(1, plus)
+            sigma = np.sqrt(self.spread["offset_sigma_v"] ** 2 + self.spread["comparator_noise_v"] ** 2
+                            + self.ktc_v() ** 2 + (self.spread["cell_sigma"] * sampled) ** 2)
+            margins.append(sign * (sampled + OFFSET_UNITS * self.unit) / sigma)
+        return float(min(margins))
+
     def ktc_v(self):
         """Differential kT/C: both lines at precharge release, both top plates when SAMPLE opens."""
         line = self.capacitance(np.full(2, self.vdd))

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from sylmac import model
+from sylmac import model, model_report
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -18,7 +18,7 @@ WINDOW_NS = (30.0, 50.0)
 HELD_LEVELS = (0.05, 0.40)
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COMPARATORS = 24
-OFFSET_SPAN = 0.03
+OFFSET_SPAN = 0.08
 
 
 class BenchError(Exception):
@@ -86,7 +86,10 @@ def echoed(text, name):
     for line in text.splitlines():
         parts = line.split("=")
         if len(parts) == 2 and parts[0].strip() == name:
-            return float(parts[1])
+            try:
+                return float(parts[1])
+            except ValueError:
+                raise BenchError(f"{name} has no value in the log") from None
     raise BenchError(f"no {name} in the log")
 
 
@@ -271,6 +274,11 @@ def main():
                   "lsb_mv": 1000 * lsb, "bitline_error_lsb": max(abs(e) for e in error), "parameters": parameters}
         (folder / "model.json").write_text(json.dumps(result, indent=1))
         print(f"bitline_error_lsb = {result['bitline_error_lsb']:.4f}")
+        print(f"sign_margin_sigma = {column.sign_margin_sigma():.3f}")
+        print(f"gain_error_pct = {model_report.gain_error_pct(column):.3f}")
+        print(f"cell_sigma_pct = {100 * parameters['spread']['cell_sigma']:.3f}")
+        print(f"offset_sigma_mv = {1000 * parameters['spread']['offset_sigma_v']:.3f}")
+        print(f"ktc_uv_rms = {1e6 * column.ktc_v():.1f}")
     except (BenchError, model.ModelError) as failure:
         print(f"model bench: {failure}", file=sys.stderr)
         sys.exit(1)

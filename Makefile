@@ -8,7 +8,7 @@ CONFIG := signoff/sylmac.toml
 
 CELLS := bitcell10t precharge wl_driver write_driver sample_switch dac_switch comparator
 NETLISTS := $(CELLS:%=build/spice/%.spice)
-STIMULI := function dotproduct latency power standby ripple sign_mismatch
+STIMULI := function dotproduct latency power standby readback ripple sign_mismatch
 
 .PHONY: all setup netlists stimulus layout layout-png test sweep cell-current crossings signoff clean
 

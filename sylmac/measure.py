@@ -13,6 +13,9 @@ CODE_BITS = 5
 CODE_SETTLE_NS = 3.0
 DONE_TOLERANCE_NS = 5.0
 RESOLVED_SHARE = 0.8
+ROWS = 16
+STANDBY_WINDOW_NS = (1500.0, 1980.0)
+STANDBY_SUPPLIES = {"vdd": "vdd", "vddl": "vddl", "vvwl": "vwl", "vvref": "vref"}
 
 
 class MeasureError(Exception):
@@ -216,6 +219,69 @@ def average_current_ua(waves, window_ns, sources):
     return 1e6 * sum(window_mean(time, -branch(waves, source), window_ns) for source in sources)
 
 
+def planned_weights(schedule):
+    """Weight that each row holds at the end of the program."""
+    try:
+        weights = [None if weight is None else int(weight) for weight in schedule["weights"]]
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"garbled weights in the schedule: {error}") from None
+    if len(weights) != ROWS or any(weight not in (-1, 1, None) for weight in weights):
+        raise MeasureError(f"the schedule's weights {weights} are not {ROWS} values of +1 or -1")
+    missing = [row for row, weight in enumerate(weights) if weight is None]
+    if missing:
+        raise MeasureError(f"rows {missing} have no weight")
+    return weights
+
+
+def cell_node(waves, row, node):
+    """A stored node of one cell, under its schematic name or the extracted column's."""
+    for name in (f"xcolumn.xcell{row}.{node}", f"xcolumn.xcell{row}_{node}"):
+        if name in waves or f"v({name})" in waves:
+            return vector(waves, name)
+    raise MeasureError(f"the raw file has no node {node} of cell {row}")
+
+
+def stored_weights(waves, vdd, at_ns):
+    """Weight held by each cell at one time: +1 with Q low and QB high, -1 the other way, else None."""
+    time = waves.time * 1e9
+    weights = []
+    for row in range(ROWS):
+        q = float(np.interp(at_ns, time, cell_node(waves, row, "q")))
+        qb = float(np.interp(at_ns, time, cell_node(waves, row, "qb")))
+        if q < 0.2 * vdd and qb > 0.8 * vdd:
+            weights.append(1)
+        elif q > 0.8 * vdd and qb < 0.2 * vdd:
+            weights.append(-1)
+        else:
+            weights.append(None)
+    return weights
+
+
+def standby_figures(waves, vdd, schedule):
+    """Supply current after the clock stops, given only if every cell holds its written weight."""
+    expected = planned_weights(schedule)
+    pauses = schedule.get("pauses")
+    if not pauses:
+        raise MeasureError("the schedule has no clock stop")
+    stop = float(pauses[-1][0])
+    window = (stop + STANDBY_WINDOW_NS[0], stop + STANDBY_WINDOW_NS[1])
+    time = waves.time * 1e9
+    for at in window:
+        if not 0.0 <= at <= time[-1]:
+            raise MeasureError(f"the run ends at {time[-1]:.0f} ns, before the window at {at:.0f} ns")
+        held = stored_weights(waves, vdd, at)
+        wrong = [row for row in range(ROWS) if held[row] != expected[row]]
+        if wrong:
+            raise MeasureError(f"at {at:.0f} ns rows {wrong} hold {[held[row] for row in wrong]}, "
+                               f"set to {[expected[row] for row in wrong]}")
+        if float(np.interp(at, time, vector(waves, "ready"))) < 0.8 * vdd:
+            raise MeasureError(f"READY is low at {at:.0f} ns, so the logic is not idle")
+    figures = {"idd_ua": average_current_ua(waves, window, list(STANDBY_SUPPLIES))}
+    for source, node in STANDBY_SUPPLIES.items():
+        figures[f"{node}_ua"] = average_current_ua(waves, window, [source])
+    return figures
+
+
 POWER_PHASES = (("c0_high", 0.0, 10.0), ("evaluation", 10.0, 30.0), ("after_wordlines", 30.0, 40.0),
                 ("conversion", 40.0, 200.0))
 
@@ -378,6 +444,8 @@ def run(bench, folder, schedule_path, vdd):
             figures[f"vdd_{phase}_pc"] = charge
         return figures
     if bench == "standby":
+        return standby_figures(waves, vdd, schedule)
+    if bench == "readback":
         codes = decode_codes(waves, vdd, conversions)
         pause_end = conversions[0]["start_ns"] - 2 * schedule["period_ns"]
         window = (pause_end - 500.0, pause_end - 20.0)

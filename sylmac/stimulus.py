@@ -14,6 +14,7 @@ RIPPLE_V = 0.1
 RIPPLE_PERIOD_NS = 50.0
 RIPPLE_EDGE_NS = 0.5
 CODE_HOLD_NS = 10.0
+STANDBY_IDLE_CYCLES = 3
 
 INPUTS = ["RST_N", "START", "WE", "WDIN"] + [f"WADDR{bit}" for bit in range(4)] + [f"X{row}" for row in range(16)]
 
@@ -155,7 +156,8 @@ def write_program(program, name, folder):
     lines.append(f".param tstop={program.stop_ns():.1f}n")
     (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
     schedule = {"bench": name, "period_ns": PERIOD_NS, "stop_ns": program.stop_ns(),
-                "conversions": program.conversions, "writes": program.writes}
+                "conversions": program.conversions, "writes": program.writes,
+                "weights": program.weights, "pauses": program.pauses}
     (folder / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
 
 
@@ -238,7 +240,21 @@ def power_program(pattern="checkerboard", seed=5):
     return program
 
 
-def standby_program(pause_ns=2000.0):
+def standby_program(stop_ns=2000.0):
+    # The standby deck sets the checkerboard by .ic, because sixteen writes through the
+    # synthesized logic cost about four times the rest of the run. One conversion with every
+    # input active then lowers each cell's load gate as use does, so the window holds its slow
+    # return to the hold level.
+    program = Program()
+    program.weights = [checkerboard(row) for row in range(16)]
+    program.convert(list(range(16)))
+    program.idle(STANDBY_IDLE_CYCLES)
+    program.pause(stop_ns)
+    program.stop = program.pauses[-1][0] + stop_ns
+    return program
+
+
+def readback_program(pause_ns=2000.0):
     program = Program()
     for row in range(16):
         program.write(row, checkerboard(row))
@@ -287,6 +303,7 @@ PROGRAMS = {
     "latency": latency_program,
     "power": power_program,
     "standby": standby_program,
+    "readback": readback_program,
     "ripple": ripple_program,
     "sign_mismatch": sign_mismatch_program,
 }

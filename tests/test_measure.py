@@ -471,7 +471,106 @@ def test_benches_write_inner_probes_out_by_name():
                 assert not ("v(" in line and "{$" in line), f"{deck.name}:{number} builds a probe name"
 
 
+# Standby
+
 KIT_SPICE = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def standby_waves(tmp_path, weights, currents_ua, extracted=False):
+    """Cells holding weights and constant supply currents over a 3 us run with the clock stopped at 1 us."""
+    time = np.arange(0, 3000, 5.0) * 1e-9
+    names, columns = ["time", "ready"], [time, np.full_like(time, VDD)]
+    for row, weight in enumerate(weights):
+        separator = "_" if extracted else "."
+        names += [f"v(xcolumn.xcell{row}{separator}q)", f"v(xcolumn.xcell{row}{separator}qb)"]
+        columns += [np.full_like(time, 0.0 if weight > 0 else VDD), np.full_like(time, VDD if weight > 0 else 0.0)]
+    for source, current in currents_ua.items():
+        names.append(f"i({source})")
+        columns.append(np.full_like(time, -current * 1e-6))
+    return rawfile.read(write_raw(tmp_path / "standby.raw", names, columns))
+
+
+def checkerboard_weights():
+    return [stimulus.checkerboard(row) for row in range(16)]
+
+
+STANDBY_CURRENTS = {"vdd": 1.25, "vddl": 2.5, "vvwl": 0.125, "vvref": 0.0625}
+
+
+def test_standby_known_answer_and_breakdown(tmp_path):
+    schedule = measure.load_schedule(CASES / "standby.json")
+    for extracted in (False, True):
+        waves = standby_waves(tmp_path, checkerboard_weights(), STANDBY_CURRENTS, extracted)
+        figures = measure.standby_figures(waves, VDD, schedule)
+        assert figures["idd_ua"] == pytest.approx(3.9375, rel=1e-6)
+        assert figures["vddl_ua"] == pytest.approx(2.5, rel=1e-6)
+        assert figures["vref_ua"] == pytest.approx(0.0625, rel=1e-6)
+
+
+def test_standby_wrong_weight_fails(tmp_path):
+    weights = checkerboard_weights()
+    weights[9] = -weights[9]
+    waves = standby_waves(tmp_path, weights, STANDBY_CURRENTS)
+    with pytest.raises(measure.MeasureError, match=r"rows \[9\]"):
+        measure.standby_figures(waves, VDD, measure.load_schedule(CASES / "standby.json"))
+
+
+def test_standby_missing_cell_or_supply_fails(tmp_path):
+    schedule = measure.load_schedule(CASES / "standby.json")
+    waves = standby_waves(tmp_path, checkerboard_weights()[:15], STANDBY_CURRENTS)
+    with pytest.raises(measure.MeasureError, match="cell 15"):
+        measure.standby_figures(waves, VDD, schedule)
+    currents = {source: value for source, value in STANDBY_CURRENTS.items() if source != "vddl"}
+    waves = standby_waves(tmp_path, checkerboard_weights(), currents)
+    with pytest.raises(measure.MeasureError, match="vddl"):
+        measure.standby_figures(waves, VDD, schedule)
+
+
+def test_standby_row_without_weight_and_missing_stop_fail(tmp_path):
+    waves = standby_waves(tmp_path, checkerboard_weights(), STANDBY_CURRENTS)
+    with pytest.raises(measure.MeasureError, match=r"rows \[7\] have no weight"):
+        measure.standby_figures(waves, VDD, measure.load_schedule(CASES / "standby_row_missing.json"))
+    schedule = measure.load_schedule(CASES / "standby.json")
+    schedule["pauses"] = []
+    with pytest.raises(measure.MeasureError, match="no clock stop"):
+        measure.standby_figures(waves, VDD, schedule)
+
+
+def test_standby_program_stops_the_clock_in_idle():
+    program = stimulus.standby_program()
+    assert program.weights == checkerboard_weights()
+    assert not program.writes
+    assert [conversion["rows"] for conversion in program.conversions] == [list(range(16))]
+    stop, duration = program.pauses[-1]
+    assert program.clock_pwl()[-1][0] <= stop + stimulus.EDGE_NS
+    assert program.stop_ns() == stop + duration
+    assert stop + measure.STANDBY_WINDOW_NS[1] <= program.stop_ns()
+
+
+def test_standby_deck_sets_the_program_weights():
+    deck = (pathlib.Path(__file__).parents[1] / "benches/standby.sp").read_text()
+    for row, weight in enumerate(stimulus.standby_program().weights):
+        low, high = ("0", "{vdd}") if weight > 0 else ("{vdd}", "0")
+        assert f".ic v(xcolumn.xcell{row}.q)={low} v(xcolumn.xcell{row}.qb)={high}" in deck
+
+
+def test_standby_deck_repeats_the_top_level():
+    root = pathlib.Path(__file__).parents[1]
+
+    def instances(text):
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif line[:1].lower() == "x":
+                lines.append(line.strip())
+        return [" ".join(line.split()) for line in lines]
+
+    top = (root / "spice/sylmac.spice").read_text()
+    body = top[top.lower().index(".subckt sylmac"):top.lower().index(".ends sylmac")]
+    deck = instances((root / "benches/standby.sp").read_text())
+    for line in instances(body.split("\n", 1)[1]):
+        assert line in deck, f"benches/standby.sp lacks '{line.split()[0]}' as spice/sylmac.spice has it"
 
 
 # Synthesized netlist to SPICE

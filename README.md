@@ -70,7 +70,7 @@ Run the tests (measurement code and the sequencer's testbench and reset test):
 make test
 ```
 
-Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer and the column layout first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column. `.ci/run` does the whole check that CI runs. In the CI run of commit fe50275, on a clean clone with an empty HOME, it took 27 minutes on 8 cores and 177 CPU-minutes (user and system time of the whole run); an earlier run of the same circuit at commit 62bac37 took 24 minutes and 153 CPU-minutes. The cost of each bench is given in CI time.
+Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the column layout first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column. `.ci/run` does the whole check that CI runs. In the CI run of commit fe50275, on a clean clone with an empty HOME, it took 27 minutes on 8 cores and 177 CPU-minutes (user and system time of the whole run); an earlier run of the same circuit at commit 62bac37 took 24 minutes and 153 CPU-minutes. The cost of each bench is given in CI time.
 
 The block benches at the crossings of the specification's ranges run with `make crossings`, outside CI.
 
@@ -125,7 +125,7 @@ The sign decision sees the sampled difference raised by a quarter of an LSB, and
 | spice/ | column, wordline array, CDAC, wire-load estimate and top level, as SPICE |
 | rtl/ | sar_control in SystemVerilog |
 | tb/ | the sequencer's Icarus testbenches and its d_cosim wrapper |
-| flow/ | the OpenROAD flow script of sar_control on sky130hd |
+| flow/ | the OpenROAD flow script of sar_control on sky130hd, and the script that writes its synthesized netlist as SPICE |
 | benches/ | ngspice benches of the specification rows, and block benches under blocks/ |
 | sylmac/ | stimulus generator, raw-file reader and measurement code |
 | tests/ | pytest cases, their inputs in cases/, and planted faults in faults/ |

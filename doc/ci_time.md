@@ -88,3 +88,18 @@ The 8-core estimate keeps the last run's ratio of wall time to CPU time (53 minu
 ## Measured
 
 With every change above, the extracted column, its analog configuration and the sign_mismatch row in, `.ci/run` on a clean clone of commit 62bac37 (empty HOME, shared/ beside it, nothing else running) took 24 minutes on 8 cores and 153 CPU-minutes, user and system time of the whole run as /usr/bin/time reports it. A second run of the same circuit at commit fe50275 took 27 minutes and 177 CPU-minutes. The estimates above came out high, because they were scaled from runs made under the load of other jobs. On 2 cores the same work needs 77 to 89 minutes of CPU time per core, so about 80 to 95 minutes with the build, an estimate against the 120 that a landing may take.
+
+## Standby with the synthesized logic
+
+The standby bench simulates sar_control as its synthesized kit cells: 234 cells and the 81 interface buffers, 3282 transistors beside the analog blocks and the extracted column. The d_cosim run that it replaced stays as the readback bench. Each figure below is the user and system time of one `signoff sim signoff/sylmac.toml BENCH --corner ff -j 1` command under /usr/bin/time, with the 1-minute load average at its start and end. Both benches simulate the extracted column and the other blocks from their schematics.
+
+| Bench | Content | CPU-min | Time points | Load |
+|---|---|---|---|---|
+| standby | weights by .ic, reset, one conversion with all 16 inputs, 3 idle cycles, 2 us with the clock stopped | 3.9 | 1129 | 2.2 to 2.8 |
+| standby, first cut (not kept) | as above without the conversion | 1.9 | | 1.9 to 2.0 |
+| standby, with writes (not kept) | reset, 16 writes through the synthesized logic, 3 idle cycles, 2 us with the clock stopped | 10.1 | 2950 | 0.9 to 1.8 |
+| readback | the former standby deck, sar_control through d_cosim, 16 writes, 2 us stop, 16 single-row conversions | 2.5 | 11976 | 0.9 to 2.3 |
+
+A time point with the synthesized logic costs about 16 times as much as one of the d_cosim deck. In a profile of the first 200 ns of the run with writes (plain ngspice on the deck that signoff wrote, with `.option acct`), the analysis took 92 s for 432 points and 2414 iterations, of which 42 s went to loading the devices, 29 s to factoring and 12 s to solving, and the subcircuit expansion took another 12 s. The same profile with `.option klu` had not finished after 10 minutes and was stopped. Of the 2950 points of the run with writes, 2437 fall in the 1070 ns with the clock running, so the writes cost about 8 of its 10 minutes. The bench therefore sets the weights by .ic, and one conversion with every input active stands in for their wordline activity (see the note Standby current after use).
+
+Together the two benches take about 6.4 CPU-minutes, where the old standby deck alone takes 2.5 under the same conditions (now as readback). The figures were taken at a load below 3 on the 8 cores, so a loaded CI run will take longer.

@@ -65,6 +65,7 @@ The write driver stays on for half a cycle after the wordline falls, so that the
 | `make logic-check` | Compiles both Icarus benches and prints `failures` and `unknown_outputs` |
 | `make cosim` | Builds build/logic/sar_control_cosim.vvp for d_cosim (also part of `make all`) |
 | `signoff sim signoff/sylmac.toml cosim_smoke --corner tt` | Runs one write and one conversion through d_cosim in ngspice |
+| `make synth` | Runs the flow's synth stage alone and writes build/spice/sar_control_synth.spice (also part of `make all`) |
 | `make flow-check` | Runs the stock OpenROAD flow on sky130hd and prints `setup_slack_ns`, `hold_slack_ns` and `violations` |
 
 The testbench (tb/sar_control_tb.sv) drives sar_control against a model of the column that stores the written weights, samples the dot product in quarter LSB, adds a quarter for DOFS and decides from the DAC state with the unequal bit-3 groups. A scoreboard predicts every output from the schedule above and compares all of them just after and just before every clock edge. It runs the 33 dot products from -16 to 16 with at most one write between values, 40 seeded random conversions, back-to-back conversions, START and WE refused during a conversion, WE winning over START, START refused in the idle cycle after a write, clock duty cycles of 35 % and 65 %, a stopped clock in idle, and asynchronous resets during a conversion and during a write. The model also counts physical hazards, such as a wordline high with SAMPLE open or the write driver on with SAMPLE closed, and each one is a failure.
@@ -92,6 +93,12 @@ The wrapper (tb/cosim/sar_control_cosim.sv) has one input vector [26:0] and the 
 | 26 | CMPN | 52, 53 | DONE, READY |
 
 The subcircuit is written by tb/cosim/write_cosim_spice.py. Run it again after you change a port. signoff expands $ROOT in the d_cosim path and in every included file, and ngspice expands $PDK_ROOT from the environment. To run a deck with plain ngspice, replace $ROOT with the project path in copies of the deck and of the include file. Run `make cosim` before any bench that uses the logic. cosim_smoke takes 25 to 30 s of ngspice time at each corner.
+
+## Synthesized netlist in SPICE
+
+The standby bench simulates sar_control as its synthesized kit cells, so that the logic's leakage is in its figure. `make synth` runs the synth stage of the stock flow with flow/config.mk in build/synth (a few seconds), and flow/synth_to_spice.py turns its netlist 1_2_yosys.v into build/spice/sar_control_synth.spice. That file holds a subcircuit sar_control with the ports of the d_cosim wrapper in the same order, so either can stand under the top level. Every kit cell is an instance of its sky130_fd_sc_hd SPICE subcircuit with VPWR and VPB on VDDL and VGND and VNB on VSS. The input and output buffers of the d_cosim wrapper are copied unchanged around the logic, because they stand for the block's port buffers and for the drive that the analog blocks see, which keeps the analog side of the standby bench the same as in the other whole-circuit benches. The netlist has no clock tree and no port buffers of the flow's own.
+
+The script fails if the netlist holds an assign, a port that the wrapper lacks or a cell that the kit's SPICE library lacks. Only the standby bench includes the file, and it is rebuilt by `make all` whenever the RTL, the flow configuration or the wrapper changes. No bench runs the flow.
 
 ## Flow
 

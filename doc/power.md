@@ -46,7 +46,21 @@ Every input active draws most, since each selected cell adds its wordline and di
 
 ## Standby
 
-With the clock stopped in idle, VDD, VWL, VREF and the interface buffers draw 1.54 uA at ff, 85 C (`signoff sim signoff/sylmac.toml standby --corner ff`, schematic, sar_control through d_cosim), where the first cell drew 0.13 uA. The specification's limit is 5 uA. The increase, about 88 nA per cell, comes from the load gates, which approach their hold level slowly once the last wordline has fallen, while the low-Vt loads amplify what offset is left. The bench averages from 1.5 to 2 us after the clock stops, so it includes that tail.
+With the clock stopped in idle, SYLMAC draws 1.77 uA at ff, 85 C against the specification's limit of 5 uA (`signoff sim signoff/sylmac.toml standby --corner ff`, extracted column, sar_control as its synthesized kit cells). The standby bench sets a checkerboard of weights by .ic, resets the sequencer, runs one conversion with every input active and three idle cycles, and then holds the clock low. It averages the supply currents from 1.5 to 1.98 us after the clock stops, and it prints no figure unless every cell still holds its weight and READY is high.
+
+| Supply | Current (uA) |
+|---|---|
+| VDD | 1.707 |
+| VDDL (sar_control and its interface buffers) | 0.088 |
+| VWL | -0.026 |
+| VREF | 0.0001 |
+| Total (idd_ua) | 1.769 |
+
+VWL takes back 0.026 uA at ff in this bench and in the readback bench alike. Most of the VDD current comes from the load gates, which approach their hold level slowly once the last wordline has fallen, while the low-Vt loads amplify what offset is left. The bench therefore runs a conversion with every row active before the stop, so that every cell is in that tail (see the note Standby current after use). With the weights set by .ic alone and no wordline activity, the same window reads 0.36 uA, of which VDD is 0.30 uA. After sixteen writes through the synthesized logic in place of the .ic and the conversion, it reads 1.69 uA (VDD 1.63, VDDL 0.088 uA). That run is too slow for CI, and its cost is given in CI time.
+
+The synthesized sar_control has 234 kit cells, 62 of them flip-flops, and the 81 interface buffers of the d_cosim wrapper around them, 3282 transistors in all. Its VDDL current in ngspice is 0.088 uA, of which the buffers alone draw 0.008 uA (the readback bench, in its own window 1.45 to 1.93 us after its clock stop). Note that the Liberty leakage of the routed block, 2.7 uA at ff, 100 C, 1.95 V (Results of the logic guide), is far above what the kit's SPICE cells give: at ff, 100 C, 1.95 V, ngspice gives 0.19 nA for one buf_1 and 0.43 to 0.70 nA for one dfrtp_1, where the Liberty file gives 4.4 nA and 13.5 to 22.7 nA. Adding junction areas to the SPICE cells changed these by less than 3 %. The standby row is judged on the SPICE figure. With the Liberty figure in place of the VDDL current the total would be about 4.4 uA, still under the limit.
+
+The readback bench keeps the old whole-circuit run, in which sar_control runs through d_cosim. It writes the same checkerboard, stops the clock for 2 us and then reads every row back alone. Its row (readback, project) holds the read-back errors to zero at ff. It also prints idd_ua, 1.62 uA at ff, which leaves out the logic's own leakage.
 
 ## Running other patterns
 

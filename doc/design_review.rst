@@ -156,8 +156,8 @@ The first circuit was reviewed as netlists, benches and waveforms, and the plan 
    * - R19
      - Each count carries about 7.5 mV of charge moved at the wordline edges, which a model of current, window and capacitance alone misses, and the LSB and VREF typed into the benches can drift from the circuit.
      - Serious
-     - Project rows lsb_typed and vref_typed hold the lsb bench at tt, on the extracted column, within 2 % of the typed LSB and of the DAC step. The model's edge-charge term is part of the model, which is not built yet.
-     - lsb at tt: LSB 22.76 mV against 22.76 mV typed, DAC step within 0.04 %. The model stands on the pending list.
+     - Project rows lsb_typed and vref_typed hold the lsb bench at tt, on the extracted column, within 2 % of the typed LSB and of the DAC step. The model takes the charge that each active cell moves as its wordline falls from its own block run with both lines held (the edge deck of the model bench), about 4.9 fC from the matching line and 0.34 fC from the other at tt.
+     - lsb at tt. model_agreement on the extracted column at tt (model bench).
    * - R20
      - Disturb on a bare column tests a circuit that never occurs.
      - Serious
@@ -166,5 +166,5 @@ The first circuit was reviewed as netlists, benches and waveforms, and the plan 
    * - R21
      - The routed sar_control in the standby bench would triple its devices and pass the run time-out.
      - Serious
-     - The synthesized logic is to run only in a short standby bench of its own. Not built yet.
-     - The pending row standby_synthesized_logic.
+     - The standby bench runs the synthesized sar_control as kit cells, which `make all` builds once from the flow's synth stage. Its weights are set by initial conditions and one conversion, then the clock stops. The read-back of every weight after a clock stop stays in the readback bench on d_cosim.
+     - standby_current at ff, and the project row readback. Both benches' CPU time is in CI time.

@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from sylmac import model
+from sylmac import model, model_report
 from sylmac.model_bench import dot_product_rows
 
 CURRENT = 0.4e-6
@@ -114,3 +114,29 @@ def test_wrong_parameter_fails(tmp_path, table, key, value):
     path.write_text(json.dumps(parameters))
     with pytest.raises(model.ModelError):
         model.load_parameters(path)
+
+
+def spread(offset=0.0):
+    return {"cell_sigma": 0.0, "offset_sigma_v": offset, "comparator_noise_v": 0.0}
+
+
+def test_report_of_an_exact_column_has_no_code_error():
+    parameters = flat()
+    parameters["temperature_k"] = 1e-9
+    parameters["spread"] = spread()
+    entry = model_report.corner_report(parameters, patterns=200, seed=1)
+    assert entry["histogram"] == {"0": 200}
+    assert entry["gain_error_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert entry["sign_error_rate"] == {"plus_one": 0.0, "minus_one": 0.0}
+
+
+def test_report_counts_sign_errors_of_a_large_offset():
+    parameters = flat()
+    parameters["spread"] = spread(offset=10 * CURRENT * WINDOW / LINE)
+    rates = model_report.corner_report(parameters, patterns=400, seed=1)["sign_error_rate"]
+    assert 0.3 < rates["plus_one"] < 0.6 and 0.3 < rates["minus_one"] < 0.6
+
+
+def test_report_needs_a_spread_table():
+    with pytest.raises(model.ModelError):
+        model_report.corner_report(flat(), patterns=10, seed=1)

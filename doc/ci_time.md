@@ -71,6 +71,7 @@ Note that at ss, -40 C the latency bench's codes for s = +8 and -8 moved from 5 
 | offset_on_wrong_plate | function_typical (tt) | one function run, and its clean run | latency at ss, -40 C and 85 C, where s = +1 reads 0 when the offset capacitor is on TOPP; the latency post now prints `sign_errors` over its seven conversions |
 | sign_from_wrong_side | logic_bench | Icarus only | already short |
 | rail_well_on_vwlr | vwl_rest (rail, five corners) | five short DC-like runs | already short |
+| comparator_pair_width | model_sign_margin (model bench, tt and ss) | two model bench runs after `make netlists` | already short; a copy with the patch gave a sign margin of 2.585 sigma at tt (offset sigma 7.3 mV) against 6.1 without it |
 
 With the offset_on_wrong_plate patch applied to a copy, `signoff sim signoff/sylmac.toml latency --corner ss -j 1` printed sign_errors = 1 at -40 C and at 85 C (s = +1 read as 0), while conversion_ns stayed at 149.88 and 149.89 ns and met its row, so the latency bench catches the fault only through a sign row. That aim needs a project row on `latency.sign_errors` (at most 0, corner ss at -40 C and 85 C) in signoff/sylmac.toml. The two latency runs cost about 3.4 CPU-minutes against about 6 for one function run at tt, and they run side by side, which shortens the tail of the sign-off run.
 
@@ -103,3 +104,7 @@ The standby bench simulates sar_control as its synthesized kit cells: 234 cells 
 A time point with the synthesized logic costs about 16 times as much as one of the d_cosim deck. In a profile of the first 200 ns of the run with writes (plain ngspice on the deck that signoff wrote, with `.option acct`), the analysis took 92 s for 432 points and 2414 iterations, of which 42 s went to loading the devices, 29 s to factoring and 12 s to solving, and the subcircuit expansion took another 12 s. The same profile with `.option klu` had not finished after 10 minutes and was stopped. Of the 2950 points of the run with writes, 2437 fall in the 1070 ns with the clock running, so the writes cost about 8 of its 10 minutes. The bench therefore sets the weights by .ic, and one conversion with every input active stands in for their wordline activity (see the note Standby current after use).
 
 Together the two benches take about 6.4 CPU-minutes, where the old standby deck alone takes 2.5 under the same conditions (now as readback). The figures were taken at a load below 3 on the 8 cores, so a loaded CI run will take longer.
+
+## Model bench
+
+The model bench runs at tt and ss in CI (rows model_agreement and model_sign_margin). One run writes and simulates seven short decks in sequence: the cell's read current, the line capacitance, the held-line edge charge, the cell spread, the comparator offsets, the comparator noise and the 33-value line sweep. At tt, on the extracted column, `signoff sim signoff/sylmac.toml model --corner tt` took 3.1 CPU-minutes (user time of the command at a load of about 2), of which the line sweep took about 1.5 and the comparator offsets about 1. The planted fault comparator_pair_width runs the same bench at tt and ss once more on its patched copy, so the model adds about 13 CPU-minutes to the whole run.

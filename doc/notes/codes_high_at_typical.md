@@ -8,8 +8,10 @@ The dotproduct sweep on the extracted column at tt (`signoff sim signoff/sylmac.
 
 The codes fit a conversion gain of 1.036 to 1.042 DAC units per count at tt. With the three-quarter offset that the later decisions now see, s = +7 reads 8 once the gain passes 1 + 0.25/7. The half-unit offset hid the same gain, because it tolerates up to 1 + 0.5/14.
 
-Where the 4 % comes from is not known yet. The lsb bench, which sets VREF, finds the DAC step within 0.04 % of the LSB. A run of that bench with one earlier wordline pulse, so that the cells carry the history of a previous conversion, moved its LSB by -0.9 %, so the recovery of the load gates does not explain it. The comparator's kickback and the DAC steps during a conversion, which the lsb bench does not exercise, were not examined.
+The gain is not in the bitlines. The model bench's line sweep on the extracted column gives 22.94 mV per count at full scale (s = -16 to +16), 0.8 % above the typed LSB, and the model agrees with it within 0.11 LSB. A run of the dotproduct deck at tt with the top plates, the lines and the sampling switch saved (a copy of benches/dotproduct.sp with a longer save list, `signoff sim signoff/sylmac.toml dotproduct --corner tt`, schematic blocks with the extracted column) shows the whole conversion's bitline difference about 2 % smaller than the line sweep and 2.7 mV higher at s = 0 (s = +7 samples 156.1 mV and s = +16 357.3 mV on the top plates). The sampled value of s = +7 therefore lies below the threshold of code 8 (165 mV).
+
+The extra code comes from the comparator. After the sign decision the 7.5-unit group on TOPP switches down, and 0.5 ns before the bit-3 strobe of s = +7 the top plates hold -5.5 mV. The comparator still decides that TOPP is higher, and the top plates jump by +7 mV during that strobe. At s = +6 the plates hold -26.8 mV and the decision goes the other way. At this decision the top plates sit at 1.52 V common mode, about 160 mV below the sign decision, so the comparator decides with a systematic offset of more than 5.5 mV there, in the direction that raises the code. The comparator bench measures its offset with ideal sources at VDD - 0.12 V and does not see this.
 
 ## Fix
 
-None yet. The sign row and the sign_mismatch row need the split offset, and the code-error row holds with one code to spare. A later offset of 0.625 unit instead of 0.75 would read s exactly up to a gain of 1 + 0.375/14 at the cost of 0.125 LSB of the s = +1 margin. Finding the gain error itself is the better way.
+None yet. The code-error row holds with one code to spare. The fix belongs in the comparator: its offset at the lower common mode of the later decisions, with the top plates as its source, must be measured in its block bench and brought down (the double-tail comparator that the sign under mismatch also needs). Lowering the later offset from 0.75 to 0.625 unit would only move the tie.

@@ -18,7 +18,7 @@ The active inputs raise their wordlines together for one clock period. Every mat
 
 ## Results
 
-The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circuit bench simulates its extracted netlist. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit fe50275 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
+The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circuit bench simulates its extracted netlist. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit a6aae76 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
 
 | Row | Limit | Result | Bench and corners | Netlist |
 |---|---|---|---|---|
@@ -33,8 +33,8 @@ The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circ
 | ripple_plus8, ripple_minus8 | at most 1 LSB | 0.007 and 0.008 LSB | ripple, tt | extracted column |
 | conversion_time | at most 200 ns | 149.9 ns, every decision resolved | latency, ss at -40 C and 85 C | extracted column |
 | analog_power | at most 50 uW | 42.6 uW with every input active (VDD 38.2, VWL 3.9, VREF 0.4 uW) | power, tt | extracted column |
-| standby_current | at most 5 uA | 1.62 uA, weights read back | standby, ff; sar_control through d_cosim, see open items | extracted column |
-| model_agreement | at most 0.5 LSB | not built | | |
+| standby_current | at most 5 uA | 1.77 uA (VDD 1.71, VDDL 0.09, VWL and VREF below 0.03 uA) | standby, ff | extracted column, sar_control as synthesized kit cells |
+| model_agreement | at most 0.5 LSB | 0.111 LSB, largest at s = -16 | model, tt | model against extracted column |
 | read_snm (stretch) | at least 200 mV | 647 mV | snm, ss | cell schematic |
 | ripple rows at every corner (stretch) | 0.5 and 1 LSB | at most 0.020 LSB | ripple, all five corners | extracted column |
 | read_access, write_access (reported) | | read 55 to 121 ns; write 21.0 to 24.2 ns, set by the rising stored node | access, all five corners | extracted column |
@@ -44,6 +44,8 @@ The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circ
 | hold_sag (project) | at most 10 % | 0.02 % after 1 ms | hold, sf and ff at 1.62 V and 1.98 V, 85 C | cell schematic |
 | vwl_rest (project) | at most 1 % | 0.0006 % at ff, below 0.00002 % elsewhere | rail, all five corners | schematic |
 | lsb_typed, vref_typed (project) | within 2 % | -0.003 % and +0.04 % | lsb, tt | extracted column |
+| readback (project) | 0 rows | 0: every weight reads back after a 2 us clock stop | readback, ff | extracted column, sar_control through d_cosim |
+| model_sign_margin (project) | at least 3 sigma | 6.1 at tt, 3.9 at ss | model, tt and ss | model |
 | sign_mismatch (project) | 0 values | 1 at fs and 1 at ss: sample 14 of 16 reads s = -1 as 0; pending with three recorded attempts | sign_mismatch, fs and ss, 16 mismatch samples each | extracted column |
 
 The drawn column passes DRC in KLayout and in Magic and matches its schematic in LVS, and so do bitcell10t and the precharge on their own (`signoff run signoff/column.toml`). The column is 13.8 um wide and 189 um long (2611 um2), and BL and BLB load 24.0 fF each in its extraction.
@@ -70,14 +72,20 @@ Run the tests (measurement code and the sequencer's testbench and reset test):
 make test
 ```
 
-Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the column layout first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column. `.ci/run` does the whole check that CI runs. In the CI run of commit fe50275, on a clean clone with an empty HOME, it took 27 minutes on 8 cores and 177 CPU-minutes (user and system time of the whole run); an earlier run of the same circuit at commit 62bac37 took 24 minutes and 153 CPU-minutes. The cost of each bench is given in CI time.
+Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the column layout first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column. `.ci/run` does the whole check that CI runs. In the CI run of commit a6aae76, on a clean clone with an empty HOME, it took 31 minutes on 8 cores and 194 CPU-minutes (user and system time of the whole run), with the model bench and the standby bench on the synthesized logic. The run of commit fe50275, before them, took 27 minutes and 177 CPU-minutes. The cost of each bench is given in CI time.
 
 The block benches at the crossings of the specification's ranges run with `make crossings`, outside CI.
 
-The integrator's view of the IP (pins, timing, reference inputs and results) is in the SYLMAC datasheet. Its figures are drawn by `make plots`, outside CI, from the folder of a `signoff run signoff/sylmac.toml` (build/signoff/sylmac unless PLOT_RUN names another) and from the model's report (build/model/report.json, or PLOT_REPORT). The script fails if an input is missing or garbled, and no figure may exceed 200 KB. Until the model runs, draw only the code plot, and name the run at the foot of the figure:
+The model of the column (sylmac/model.py) takes its parameters from block runs that its own bench, model, makes at the same corner, and is compared with the extracted column over the 33 dot products in CI. Its code-error histograms, gain error and sign-error rates at every corner come from a longer run outside CI, which writes build/model/report.json (about 18 CPU-minutes, see Model):
 
 ```
-make plots PLOT_FIGURES=code_vs_s PLOT_RUN_LABEL="CI run of commit COMMIT, dotproduct bench, extracted column"
+make model-report
+```
+
+The integrator's view of the IP (pins, timing, reference inputs and results) is in the SYLMAC datasheet. Its figures are drawn by `make plots`, outside CI, from the folder of a `signoff run signoff/sylmac.toml` (build/signoff/sylmac unless PLOT_RUN names another) and from the model's report (build/model/report.json, or PLOT_REPORT). The script fails if an input is missing or garbled, and no figure may exceed 200 KB. Name the runs at the foot of the figures:
+
+```
+make plots PLOT_RUN_LABEL="CI run of commit COMMIT" PLOT_REPORT_LABEL="make model-report at commit COMMIT"
 ```
 
 ## Layout

@@ -8,11 +8,11 @@ The active inputs raise their wordlines together for one clock period. Each cell
 
 After power-up, hold RST_N low, then release it. READY rises at the first rising edge of CLK after the release. The weights are not reset, so you must write all sixteen before the first conversion. A weight is written by raising WE with its row on WADDR and its value on WDIN (1 stores +1) at a rising edge where READY is high. A conversion is started by raising START with the inputs on X at a rising edge where READY is high. CODE is valid once DONE rises, eight cycles later.
 
-The code follows s with a gain g that depends on the corner and is not trimmed. At the typical corner g is about 1.04 (the codes fit 1.036 to 1.042), and the code is min(s, 15) except that s = +7 to +14 read one code high. At the other corners the code keeps the sign of every nonzero s and is monotonic in s, but its gain runs from about 0.69 (ss) to 1.5 (ff) and its error is not limited. At sf, s = 0 reads 1. The sequencer lowers every threshold by part of an LSB, so that no value sits on a tie. The sign decision sees s raised by a quarter of an LSB and every later decision by three quarters. The code is therefore floor(g s + 0.75) when g s + 0.25 is positive or zero and min(-1, floor(g s + 0.75)) otherwise, clipped to -16 and 15.
+The code follows s with a gain g that depends on the corner and is not trimmed. At the typical corner the codes fit g = 1.036 to 1.042, and the code is min(s, 15) except that s = +7 to +14 read one code high. The bitline difference itself lies within 1 % of one typical LSB per count, and the extra code comes from the comparator, which resolves the bit-3 decision with a systematic offset of more than 5 mV at the lower common mode of that decision (see the note Codes one high at typical for s = +7 to +14). At the other corners the code keeps the sign of every nonzero s and is monotonic in s, but its gain runs from about 0.69 (ss) to 1.5 (ff) and its error is not limited. At sf, s = 0 reads 1. The sequencer lowers every threshold by part of an LSB, so that no value sits on a tie. The sign decision sees s raised by a quarter of an LSB and every later decision by three quarters. The code is therefore floor(g s + 0.75) when g s + 0.25 is positive or zero and min(-1, floor(g s + 0.75)) otherwise, clipped to -16 and 15.
 
 ![Output code against s at every corner](figures/code_vs_s.png)
 
-*Output code against s at every corner, with the ideal min(s, 15). CI run of commit fe50275, dotproduct bench, whole circuit with the extracted column.*
+*Output code against s at every corner, with the ideal min(s, 15). CI run of commit a6aae76, dotproduct bench, whole circuit with the extracted column.*
 
 ## Pins
 
@@ -60,7 +60,7 @@ The rising edge that accepts START begins cycle C0. Every cycle starts at a risi
 | Parameter | Value |
 |---|---|
 | START edge to DONE | 8 clock periods (160 ns) |
-| Evaluation start to DONE | 149.9 ns against the specification's 200 ns (latency bench, ss at -40 C and 85 C, extracted column, CI run of commit fe50275) |
+| Evaluation start to DONE | 149.9 ns against the specification's 200 ns (latency bench, ss at -40 C and 85 C, extracted column, CI run of commit a6aae76) |
 | START edge to next START edge, back to back | 10 clock periods (200 ns, 5 M conversions per second) |
 | DONE high, back to back | C8 and C9 (2 periods) |
 
@@ -82,13 +82,13 @@ The rising edge that accepts WE begins cycle W0.
 | W2 | rise | READY rises after one cycle in which the rail settles back to VWL |
 | W3 | rise | First edge at which the next START or WE is accepted |
 
-A write therefore takes three clock periods from its edge to the next accepted operation, and sixteen writes take 960 ns. A write leaves CODE and DONE unchanged. The write access time, from the wordline to the later stored node at 90 % or 10 % of VDD, is 21.0 to 24.2 ns over the five corners (access bench, extracted column, CI run of commit fe50275). The function bench writes a checkerboard and its inverse through the sequencer and reads every row back without error at every corner (same run).
+A write therefore takes three clock periods from its edge to the next accepted operation, and sixteen writes take 960 ns. A write leaves CODE and DONE unchanged. The write access time, from the wordline to the later stored node at 90 % or 10 % of VDD, is 21.0 to 24.2 ns over the five corners (access bench, extracted column, CI run of commit a6aae76). The function bench writes a checkerboard and its inverse through the sequencer and reads every row back without error at every corner (same run).
 
 ### Clock, inputs and reset
 
-The conversion timing assumes a 50 MHz clock. The sequencer's testbench also passes with a high time of 35 % and 65 % of the period, but only the RTL was run at those duty cycles. You may stop CLK only while READY is high and START and WE stay low. Every analog control then holds its idle level: wordlines low, precharge on, sampling switches closed and the DAC at VREF. The standby bench holds CLK low there for 2 us and reads every weight back afterwards. Stopping the clock anywhere else can leave wordlines high with no precharge and erase the active weights.
+The conversion timing assumes a 50 MHz clock. The sequencer's testbench also passes with a high time of 35 % and 65 % of the period, but only the RTL was run at those duty cycles. You may stop CLK only while READY is high and START and WE stay low. Every analog control then holds its idle level: wordlines low, precharge on, sampling switches closed and the DAC at VREF. The readback bench holds CLK low there for 2 us and reads every weight back afterwards. Stopping the clock anywhere else can leave wordlines high with no precharge and erase the active weights.
 
-The routed sar_control is timed with its inputs (RST_N included) arriving 0.5 to 6.0 ns after a rising edge of CLK, and its outputs settled 4.0 ns before the next one, with a 5 % derate at the slow and fast Liberty corners. It meets them with 1.920 ns of setup slack and 0.218 ns of hold slack (flow, CI run of commit fe50275). Release RST_N inside the same input window, because its release must meet recovery to both clock edges. The whole-circuit benches drive every input through 1 kohm with 150 ps edges and change it at the falling edge before the rising edge that samples it.
+The routed sar_control is timed with its inputs (RST_N included) arriving 0.5 to 6.0 ns after a rising edge of CLK, and its outputs settled 4.0 ns before the next one, with a 5 % derate at the slow and fast Liberty corners. It meets them with 1.920 ns of setup slack and 0.218 ns of hold slack (flow, CI run of commit a6aae76). Release RST_N inside the same input window, because its release must meet recovery to both clock edges. The whole-circuit benches drive every input through 1 kohm with 150 ps edges and change it at the falling edge before the rising edge that samples it.
 
 ## Driving VWL and VREF
 
@@ -99,9 +99,9 @@ Drive VWL and VREF from quiet DC sources. Every bench drives each through a sour
 | VWL | 0.85 V | about 4 pF of nfet_01v8 gate (five 10 x 10 um devices in the wordline array) | 0.8 ns |
 | VREF | 0.418 V | 2.44 pF of cap_mim_m3_1 (three 20 x 20 um plates in the DAC) | 0.49 ns |
 
-VWL sets the cell read current and so the LSB. It is loaded mainly at the C0 rising edge, when the selected wordlines draw their gate charge. With every input active VWL delivers 0.91 pC per conversion on average (3.9 uW at 5 M conversions per second, power bench). The wordlines rise while precharge still holds the lines, so VWL recovers before evaluation starts. At the start of evaluation VWL is 0.05 to 0.19 mV below its level (dotproduct bench, every corner, extracted column, CI run of commit fe50275). The local wordline rail is switched to VDD only during writes. With WRITE low and every wordline low, VWL stays within 0.0006 % of its source level, so the rail switch does not pull on it (rail bench, every corner, schematic, same run). Only VWL = 0.85 V was characterised.
+VWL sets the cell read current and so the LSB. It is loaded mainly at the C0 rising edge, when the selected wordlines draw their gate charge. With every input active VWL delivers 0.91 pC per conversion on average (3.9 uW at 5 M conversions per second, power bench). The wordlines rise while precharge still holds the lines, so VWL recovers before evaluation starts. At the start of evaluation VWL is 0.05 to 0.19 mV below its level (dotproduct bench, every corner, extracted column, CI run of commit a6aae76). The local wordline rail is switched to VDD only during writes. With WRITE low and every wordline low, VWL stays within 0.0006 % of its source level, so the rail switch does not pull on it (rail bench, every corner, schematic, same run). Only VWL = 0.85 V was characterised.
 
-VREF scales the DAC. One LSB is the typical-corner differential bitline step per count, and VREF is set so that one DAC unit equals it, which gives VREF = LSB x C(top) / Cu, where C(top) is the held top-plate node and Cu the unit capacitor. The lsb bench at tt on the extracted column gives an LSB of 22.76 mV and 0.418 V for VREF, which puts C(top) at about 18.4 Cu (CI run of commit fe50275). The LSB and VREF that the benches use agree with that bench within -0.003 % and +0.04 %, against a project limit of 2 %. No trim is applied, so a VREF error moves the code gain by the same fraction the other way (a VREF 1 % high gives a gain about 1 % low).
+VREF scales the DAC. One LSB is the typical-corner differential bitline step per count, and VREF is set so that one DAC unit equals it, which gives VREF = LSB x C(top) / Cu, where C(top) is the held top-plate node and Cu the unit capacitor. The lsb bench at tt on the extracted column gives an LSB of 22.76 mV and 0.418 V for VREF, which puts C(top) at about 18.4 Cu (CI run of commit a6aae76). The LSB and VREF that the benches use agree with that bench within -0.003 % and +0.04 %, against a project limit of 2 %. No trim is applied, so a VREF error moves the code gain by the same fraction the other way (a VREF 1 % high gives a gain about 1 % low).
 
 ## Corners
 
@@ -117,35 +117,45 @@ The conversion time is also run at ss with 85 C.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit fe50275 (`signoff run signoff/sylmac.toml` inside the CI check), unless the row says otherwise. "Extracted column" means the whole circuit with the column simulated from its extracted layout and every other block from its schematic, with estimated wire loads between them. Transistors are the kit's, without mismatch unless samples are named. The model rows are not built yet. Their figures will come from the model's runs, and today they read "not yet run".
+Every figure below comes from the CI run of commit a6aae76 (`signoff run signoff/sylmac.toml` inside the CI check), unless the row says otherwise. "Extracted column" means the whole circuit with the column simulated from its extracted layout and every other block from its schematic, with estimated wire loads between them. Transistors are the kit's, without mismatch unless samples are named. The model rows come from the model bench in the same run (tt and ss) and from `make model-report` at commit 1fa52b2 (every corner), whose model code is the same.
 
 | Parameter | Limit | Figure | Corners | Netlist | Run |
 |---|---|---|---|---|---|
-| Largest code error, \|code - min(s, 15)\| over the 33 values | at most 1 code | 1 (s = +7 to +14 read one high) | tt | extracted column | CI, fe50275 |
-| Nonzero values with the wrong sign | 0 | 0 | all five | extracted column | CI, fe50275 |
-| Steps of s where the code falls | 0 | 0 | all five | extracted column | CI, fe50275 |
-| Bit errors, write and read back of every row | 0 | 0 | all five | extracted column | CI, fe50275 |
-| Stored bits flipped with all sixteen wordlines on | 0 | 0 in 60 samples, lowest stored-high node 1.77 V (ff) and 1.47 V (ss) | ff and ss, 30 mismatch samples each | extracted column | CI, fe50275 |
-| Shift of the sampled difference by 100 mVpp 20 MHz square ripple on VDD, s = 0 | at most 0.5 LSB | 0.014 LSB at tt, at most 0.020 LSB at every corner | all five | extracted column | CI, fe50275 |
-| The same at s = +8 and -8 | at most 1 LSB | 0.007 and 0.008 LSB at tt, at most 0.014 LSB at every corner | all five | extracted column | CI, fe50275 |
-| Evaluation plus conversion, every decision resolved | at most 200 ns | 149.9 ns | ss at -40 C and 85 C | extracted column | CI, fe50275 |
-| Analog power at 5 M conversions per second, every input active | at most 50 uW | 42.6 uW | tt | extracted column | CI, fe50275 |
-| Standby current, clock stopped in idle | at most 5 uA | 1.62 uA, weights read back (sar_control as RTL, see below) | ff | extracted column | CI, fe50275 |
-| Sign of s = +1 and -1 from one row, with mismatch | 0 values | 1 at fs and 1 at ss (sample 14 of 16 reads s = -1 as 0), unmet | fs and ss, 16 mismatch samples each | extracted column | CI, fe50275 |
-| Single-row read static noise margin | at least 200 mV (stretch) | 647 mV | ss | cell schematic | CI, fe50275 |
-| Read access, wordline to a 50 mV split, one row | none | 55 to 121 ns | all five | extracted column | CI, fe50275 |
-| Write access, wordline to the later stored node at 90 % or 10 % of VDD | none | 21.0 to 24.2 ns | all five | extracted column | CI, fe50275 |
-| Typical LSB, differential bitline step per count | none | 22.76 mV | tt | extracted column | CI, fe50275 |
-| Model against transistors, V(BLB) - V(BL) over the 33 values | at most 0.5 LSB | not yet run | tt | model against extracted column | model bench, not yet run |
-| Code-error histogram over seeded random patterns | none | not yet run | all five | model | model report, not yet run |
-| Gain error | none | not yet run | all five | model | model report, not yet run |
-| Sign-error rate at s = +1 and -1 | none | not yet run | all five | model | model report, not yet run |
+| Largest code error, \|code - min(s, 15)\| over the 33 values | at most 1 code | 1 (s = +7 to +14 read one high) | tt | extracted column | CI, a6aae76 |
+| Nonzero values with the wrong sign | 0 | 0 | all five | extracted column | CI, a6aae76 |
+| Steps of s where the code falls | 0 | 0 | all five | extracted column | CI, a6aae76 |
+| Bit errors, write and read back of every row | 0 | 0 | all five | extracted column | CI, a6aae76 |
+| Stored bits flipped with all sixteen wordlines on | 0 | 0 in 60 samples, lowest stored-high node 1.77 V (ff) and 1.47 V (ss) | ff and ss, 30 mismatch samples each | extracted column | CI, a6aae76 |
+| Shift of the sampled difference by 100 mVpp 20 MHz square ripple on VDD, s = 0 | at most 0.5 LSB | 0.014 LSB at tt, at most 0.020 LSB at every corner | all five | extracted column | CI, a6aae76 |
+| The same at s = +8 and -8 | at most 1 LSB | 0.007 and 0.008 LSB at tt, at most 0.014 LSB at every corner | all five | extracted column | CI, a6aae76 |
+| Evaluation plus conversion, every decision resolved | at most 200 ns | 149.9 ns | ss at -40 C and 85 C | extracted column | CI, a6aae76 |
+| Analog power at 5 M conversions per second, every input active | at most 50 uW | 42.6 uW | tt | extracted column | CI, a6aae76 |
+| Standby current, clock stopped in idle | at most 5 uA | 1.77 uA (VDD 1.71, VDDL 0.09 uA), sar_control as its synthesized kit cells | ff | extracted column, synthesized logic | CI, a6aae76 |
+| Rows read back wrong after a 2 us clock stop | 0 | 0 | ff | extracted column, sar_control through d_cosim | CI, a6aae76 |
+| Sign of s = +1 and -1 from one row, with mismatch | 0 values | 1 at fs and 1 at ss (sample 14 of 16 reads s = -1 as 0), unmet | fs and ss, 16 mismatch samples each | extracted column | CI, a6aae76 |
+| Single-row read static noise margin | at least 200 mV (stretch) | 647 mV | ss | cell schematic | CI, a6aae76 |
+| Read access, wordline to a 50 mV split, one row | none | 55 to 121 ns | all five | extracted column | CI, a6aae76 |
+| Write access, wordline to the later stored node at 90 % or 10 % of VDD | none | 21.0 to 24.2 ns | all five | extracted column | CI, a6aae76 |
+| Typical LSB, differential bitline step per count | none | 22.76 mV | tt | extracted column | CI, a6aae76 |
+| Model against transistors, V(BLB) - V(BL) over the 33 values | at most 0.5 LSB | 0.111 LSB | tt | model against extracted column | CI, a6aae76 |
+| Distance of s = +1 and -1 from the sign threshold over the offset sigma, one active row | at least 3 sigma | 6.1 at tt, 3.9 at ss | tt and ss | model | CI, a6aae76 |
+| Codes exact and within one code, 2000 random patterns with mismatch | none | 97.5 % and 100 % at tt; 26 to 51 % and 76 to 96 % at the other corners | all five | model | model report, 1fa52b2 |
+| Gain error against the typical DAC unit | none | +1.0 % at tt, -31.7 % (ss) to +43.4 % (ff) | all five | model | model report, 1fa52b2 |
+| Sign-error rate at s = +1 and -1, one active row, 2000 draws each | none | 0.05 % at s = -1 at ss, 0 elsewhere | all five | model | model report, 1fa52b2 |
 
-The limits are the specification's, except the sign row under mismatch, which the project added, and the access and LSB rows, which are reported without a limit. The ripple limits bind at tt and are stretch rows at the other corners. The sign row under mismatch is not met. At the low-gain corners a single active row with weight -1 can read 0 when the comparator offset is large, and the row stands open with three recorded attempts. The figure script draws the model's bitline difference against the transistors and its code-error histograms once the model runs.
+The limits are the specification's, except the sign row under mismatch, the read-back row and the model's sign margin, which the project added, and the access, LSB and model report rows, which are reported without a limit. The ripple limits bind at tt and are stretch rows at the other corners. The sign row under mismatch is not met. At the low-gain corners a single active row with weight -1 can read 0 when the comparator offset is large, and the row stands open with three recorded attempts. The model's sign-error rates lie below what the transistor samples show, because its comparator offset is measured with ideal sources on the inputs (Model, What the model leaves out).
+
+![Differential bitline voltage against s, model and extracted column](figures/bitline_vs_s.png)
+
+*V(BLB) - V(BL) against s at tt, model and extracted column, and their difference in typical LSB. Model bench, CI run of commit a6aae76.*
+
+![Code-error histograms of the model](figures/code_error_histogram.png)
+
+*Code error of the model over 2000 seeded random patterns with mismatch at every corner. `make model-report` at commit 1fa52b2.*
 
 ## Power
 
-The analog power is what VDD, VWL and VREF deliver while SYLMAC converts back to back at 5 M conversions per second. The power bench runs eight conversions with every input active and a checkerboard of weights, after sixteen writes that lie outside the window. This pattern drew the most of those tried on the schematic (Analog power, Power by pattern). The figures are from tt, extracted column, CI run of commit fe50275.
+The analog power is what VDD, VWL and VREF deliver while SYLMAC converts back to back at 5 M conversions per second. The power bench runs eight conversions with every input active and a checkerboard of weights, after sixteen writes that lie outside the window. This pattern drew the most of those tried on the schematic (Analog power, Power by pattern). The figures are from tt, extracted column, CI run of commit a6aae76.
 
 | Supply | Blocks | Power |
 |---|---|---|
@@ -163,15 +173,15 @@ The VDD charge per conversion, counted from the C0 rising edge, shows where the 
 | Load gates recovering after the wordlines fall | 30 to 40 ns | 0.82 pC |
 | Precharge, comparator, DAC and sampling switches | 40 to 200 ns | 2.80 pC |
 
-A split of the VDD power between the blocks in the last phase was not measured. The power of VDDL, which feeds sar_control and its buffers, is not part of the analog power and was not measured during conversions. With the clock stopped, VDD, VWL, VREF and the interface buffers draw 1.62 uA at ff.
+A split of the VDD power between the blocks in the last phase was not measured. The power of VDDL, which feeds sar_control and its buffers, is not part of the analog power and was not measured during conversions. With the clock stopped, the four supplies (VDD, VWL, VREF and VDDL) draw 1.77 uA at ff, with sar_control simulated as its synthesized kit cells (standby bench).
 
 ## Not characterised
 
-- The Python model of the column is not built, so model agreement, the code-error histograms, the gain error per corner and the sign-error rate have no figure yet.
 - ngspice has no periodic noise analysis and its devices are silent in transient. No figure above includes noise. The comparator noise is only an estimate from .noise on its schematic.
 - No trim is applied. Every error above is untrimmed, and the code gain at corners other than tt is not held to a limit.
 - The sign of s = +1 and -1 under mismatch misses its row at fs and ss (one sample in sixteen at each).
-- The standby bench runs sar_control as RTL through d_cosim. Its synthesized kit cells, whose Liberty leakage is 2.7 uA at ff, 100 C, 1.95 V, are not simulated there yet.
+- The standby bench simulates the synth stage's netlist of sar_control, not the routed one (no clock tree and no resizing). In ngspice its cells leak about 25 times less than the kit's Liberty files say (2.7 uA at ff, 100 C, 1.95 V for the routed block), so the standby figure rests on the kit's SPICE models. With the Liberty figure in place of the logic's simulated current the total would be about 4.4 uA.
+- The model agrees with the extracted column at every corner within 0.48 LSB (ss is the worst), but its code-error and sign-error figures are estimates, as Model, What the model leaves out explains.
 - Only the column is drawn. Every other block is a schematic with estimated wire loads, so the area of the whole IP is not known, and the column's own disturb row in its layout configuration is left open on a tool limit (the same deck on the same extraction passes in the whole circuit).
 - The typical LSB of 22.76 mV lies above the 12 to 20 mV that the architecture planned.
 - Only VWL = 0.85 V, VREF = 0.418 V, a 200 ohm source impedance and a 50 MHz clock were simulated on transistors. Ripple was applied to VDD only, not to VWL, VREF or VDDL.

@@ -31,13 +31,56 @@ The line sweep (sweep deck) then runs the same analog path over the 33 dot produ
 
 ## Model against the extracted column
 
-FIGURES_TT
+At tt the model bench gives bitline_error_lsb = 0.111 LSB against the specification's 0.5 LSB. The largest difference is at s = -16, where the model gives -368.6 mV and the extracted column -366.0 mV, and every value from s = -13 to +14 agrees within 0.07 LSB. The model gives the larger magnitude at both ends, so the column compresses its largest values slightly more than the model does. At s = 0 both read about -1.4 mV, because the block run finds BL 0.6 % heavier than BLB (534.9 against 531.7 fF), which the model carries as it is. These figures come from `make model-report` at commit 1fa52b2 (model bench at each corner, extracted column), and the model bench in the CI run of commit a6aae76 gave the same figures at tt and ss.
+
+The parameters at tt are:
+
+| Parameter | Value at tt | Deck |
+|---|---|---|
+| Cell read current at VWL = 0.85 V, line at 1.7 V | 0.401 uA, 0.3 % lower with the line at 1.45 V | cell_iv |
+| Current sensitivity to VWL and to VDD | 6.1 /V and 0.019 /V | cell_iv |
+| Line capacitance at VDD, BL and BLB | 534.9 and 531.7 fF, 0.7 % more 350 mV lower | line_cap |
+| Coupling between BL and BLB | 1.7 fF | line_cap |
+| Kick of the precharge release | +4.9 mV on each line | line_cap |
+| Charge taken as the wordline falls, matching and other line | 4.90 and 0.34 fC per active cell | edge |
+| VWL droop over the window with sixteen rows | 0.09 mV | edge |
+| Sampled over line difference | 1.0025 | line_cap |
+| DAC unit at VREF = 0.418 V | 22.76 mV | line_cap |
+| Held top plate | 508 fF | line_cap |
+| Cell current sigma | 1.70 % | cell_spread |
+| Comparator offset sigma | 2.91 mV over 24 comparators | comparator_offset |
+| Comparator noise, estimate | 0.21 mV rms | comparator_noise |
+| Differential kT/C, estimate | 0.18 mV rms | from C(V) and the top plate |
+
+The edge term is 4.56 fC per count on the difference, 8.5 mV of the 22.9 mV that each count moves, so a model of current, window and capacitance alone would miss about a third of the signal.
 
 ## Corners, histograms and sign errors
 
 `make model-report` runs the model bench at each of the five corners, one after the other, and then `python3 -m sylmac.model_report` over their parameter files. For each corner it converts 2000 seeded random patterns (each weight +1 or -1 and each input 0 or 1 with equal odds), each on its own mismatch draw of sixteen cell currents and one comparator offset, with kT/C and comparator noise drawn per conversion and per decision. It then converts s = +1 and s = -1 from one active row on 2000 more draws each. The results go to build/model/report.json, which the figure script reads.
 
-FIGURES_CORNERS
+The figures below come from `make model-report` at commit 1fa52b2. The agreement column is the model bench's bitline_error_lsb at that corner, which the specification holds only at tt. The gain error compares the model's full-scale step per count with the corner's own DAC unit, with VREF held at its typical value.
+
+| Corner | Agreement (LSB) | Gain error | Codes exact | Codes within one | Sign errors at +1 and -1 | Sign margin | Offset sigma | Cell sigma | kT/C |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.111 | +1.0 % | 97.5 % | 100 % | 0 and 0 | 6.1 sigma | 2.91 mV | 1.70 % | 0.18 mV |
+| ss | 0.477 | -31.7 % | 47.9 % | 90.2 % | 0 and 0.05 % | 3.9 sigma | 2.70 mV | 2.18 % | 0.15 mV |
+| ff | 0.194 | +43.4 % | 26.1 % | 75.5 % | 0 and 0 | 7.8 sigma | 3.45 mV | 1.43 % | 0.21 mV |
+| sf | 0.051 | +25.6 % | 44.4 % | 95.8 % | 0 and 0 | 7.4 sigma | 3.17 mV | 1.34 % | 0.19 mV |
+| fs | 0.204 | -26.9 % | 51.4 % | 94.2 % | 0 and 0 | 4.4 sigma | 2.53 mV | 2.42 % | 0.16 mV |
+
+The code-error histograms over the 2000 patterns are:
+
+| Corner | -4 | -3 | -2 | -1 | 0 | +1 | +2 | +3 | +4 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | | | | 14 | 1951 | 35 | | | |
+| ss | | 1 | 41 | 385 | 958 | 462 | 146 | 7 | |
+| ff | 2 | 27 | 162 | 453 | 523 | 535 | 249 | 46 | 3 |
+| sf | | | 19 | 360 | 887 | 668 | 66 | | |
+| fs | | | 20 | 342 | 1027 | 514 | 95 | 2 | |
+
+Away from tt the code error is set by the untrimmed gain, which follows the cell current over the corners. A gain below 1 pulls both ends of the code range toward zero, so positive s reads low and negative s reads high, and the errors spread to both sides of zero. At tt the few errors of one code come from mismatch and noise near the thresholds.
+
+Note that the whole-circuit conversions at tt read s = +7 to +14 one code high, which the model does not reproduce. The model's bitline difference agrees with the column, and the extra code comes from the comparator at the bit-3 decision (Codes one high at typical for s = +7 to +14).
 
 ## What the model leaves out
 

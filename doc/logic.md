@@ -76,7 +76,7 @@ Note that Icarus 13 returns 1 from `$isunknown` of a concatenation even when eve
 
 ## Cosimulation
 
-In the whole-circuit benches the logic runs in Icarus through the d_cosim model of ngspice. You include the subcircuit with `.include $ROOT/benches/include/sar_control_cosim.spice` and instantiate `sar_control` with the ports of the table above in order, bit 0 first, followed by VDDL and VSS. Each input passes through a sky130_fd_sc_hd__buf_1 and an adc_bridge at half of {vdd}. Each output leaves through a dac_bridge with 100 ps edges and a sky130_fd_sc_hd__buf_4 (RWL_EN, WWL_EN, PRE_N and SAMPLE) or buf_2, all powered from VDDL. The bridges and d_cosim add 20 ps of delay ahead of the 100 ps edge.
+In the whole-circuit benches the logic runs in Icarus through the d_cosim model of ngspice. You include the subcircuit with `.include $ROOT/benches/include/sar_control_cosim.spice` and instantiate `sar_control` with the ports of the table above in order, bit 0 first, followed by VDDL and VSS. Each input passes through a sky130_fd_sc_hd__buf_1 and an adc_bridge at half of {vdd}. Each output leaves through a dac_bridge with 100 ps edges and a sky130_fd_sc_hd__buf_4 (PRE_N and SAMPLE), buf_1 (RWL_EN, WWL_EN, DACP, DACN and DOFS, each of which drives one small gate) or buf_2 (the rest), all powered from VDDL. The bridges and d_cosim add 20 ps of delay ahead of the 100 ps edge.
 
 The wrapper (tb/cosim/sar_control_cosim.sv) has one input vector [26:0] and the output vector [53:0]. The output is declared as two ports, [53:32] and [31:0], because the Icarus shim of d_cosim holds each port in one 32-bit word and hangs on a wider port. The shim lists bits MSB first in declaration order, so the d_cosim node order is that of one [53:0] vector.
 

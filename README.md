@@ -56,6 +56,8 @@ Other figures: the typical LSB is 22.76 mV and VREF 0.418 V (lsb, tt, extracted 
 
 The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
 
+`signoff run --release` was run on the same clone of commit a6aae76 after the CI check. On signoff/sylmac.toml it ends in SIGNOFF OPEN, with sign_mismatch as its only open item, which stands as out of reach with its three recorded attempts (doc/attempts). On signoff/column.toml it ends in SIGNOFF FAIL on column_disturb alone, the row that is open on a limit of signoff (see the column_disturb row above); DRC, LVS, extraction and the layout fault pass.
+
 ## Getting started
 
 SYLMAC needs the tools of the `chip` machine image: ngspice 45 with d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.

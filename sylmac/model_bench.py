@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 from sylmac import model, model_report
+from sylmac.stimulus import dot_product_rows
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -30,14 +31,6 @@ def _environment(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
-
-
-def dot_product_rows(s):
-    """Active rows and +1 rows for one dot product, as in the dotproduct bench."""
-    if not -16 <= s <= 16:
-        raise ValueError(f"dot product {s} out of range")
-    active = 16 if s % 2 == 0 else 15
-    return active, (active + s) // 2
 
 
 def write_deck(name, folder, header, netlist, control=(), source=None):
@@ -187,7 +180,7 @@ def mismatch_header(folder, header):
 
 
 def comparator_offsets(folder, header, netlist, vdd):
-    """Trip points of separately drawn comparators under one slow differential ramp."""
+    """Trip points of separately drawn comparators under one slow differential ramp; header draws mismatch."""
     period, count = 20e-9, 61
     stop = period * (count + 1)
     lines = ["* Comparator offsets under mismatch", "", f".param vcm={vdd - 0.12:.4f}", "",
@@ -206,7 +199,7 @@ def comparator_offsets(folder, header, netlist, vdd):
     lines += [".endc", ".end"]
     source = folder / "comparator_offset.template"
     source.write_text("\n".join(lines) + "\n")
-    text = run_deck(write_deck("comparator_offset", folder, mismatch_header(folder, header), netlist, source=source))
+    text = run_deck(write_deck("comparator_offset", folder, header, netlist, source=source))
 
     # Take the input at the strobe before each flip, less half a strobe step
     slope = OFFSET_SPAN / stop
@@ -215,9 +208,10 @@ def comparator_offsets(folder, header, netlist, vdd):
 
 
 def spread_parameters(folder, header, netlist, vdd):
+    mismatch = mismatch_header(folder, header)
     spread_deck = ROOT / "benches" / "blocks" / "cell_spread.sp"
-    text = run_deck(write_deck("cell_spread", folder, mismatch_header(folder, header), netlist, source=spread_deck))
-    offsets = comparator_offsets(folder, header, netlist, vdd)
+    text = run_deck(write_deck("cell_spread", folder, mismatch, netlist, source=spread_deck))
+    offsets = comparator_offsets(folder, mismatch, netlist, vdd)
     noise_deck = ROOT / "benches" / "blocks" / "comparator_noise.sp"
     noise = run_deck(write_deck("comparator_noise", folder, header, netlist, source=noise_deck))
     return {"cell_sigma": echoed(text, "sigma_pct") / 100, "offset_sigma_v": float(np.std(offsets, ddof=1)),

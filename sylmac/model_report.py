@@ -7,12 +7,9 @@ import sys
 import numpy as np
 
 from sylmac import model
+from sylmac.measure import ideal_code
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-
-
-def ideal_code(s):
-    return min(s, 15)
 
 
 def gain_error_pct(column):

@@ -177,20 +177,26 @@ def function_program():
     return program
 
 
+def dot_product_rows(s):
+    """Active rows and +1 rows of one dot product: even s on all 16 inputs, odd s on 15."""
+    if not -16 <= s <= 16:
+        raise ValueError(f"dot product {s} out of range")
+    active = 16 if s % 2 == 0 else 15
+    return active, (active + s) // 2
+
+
 def dotproduct_program():
     # Even s uses all 16 inputs, odd s rows 0 to 14; one write before every value
     program = Program()
     for row in range(16):
         program.write(row, -1)
     for s in range(-16, 17):
-        if s % 2 == 0:
-            plus = (16 + s) // 2
+        active, plus = dot_product_rows(s)
+        if active == 16:
             target = [1 if row < plus - 1 else -1 for row in range(15)] + [1 if plus > 0 else -1]
-            rows = list(range(16))
         else:
-            plus = (15 + s) // 2
             target = [1 if row < plus else -1 for row in range(15)] + [program.weights[15]]
-            rows = list(range(15))
+        rows = list(range(active))
         changed = [row for row in range(16) if target[row] != program.weights[row]]
         if len(changed) > 1:
             raise AssertionError(f"s = {s} needs {len(changed)} writes")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from sylmac import model, model_report
-from sylmac.model_bench import dot_product_rows
+from sylmac.stimulus import dot_product_rows
 
 CURRENT = 0.4e-6
 WINDOW = 20e-9

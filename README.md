@@ -52,7 +52,9 @@ The drawn column passes DRC in KLayout and in Magic and matches its schematic in
 
 SYLMAC has no feedback amplifier and no self-biased block, so no stability or start-up row applies. VWL and VREF come from outside through the datasheet's 200 ohm. The cell's dividers hang from VDD through their diodes and are switched by the wordline, the comparator is a clocked latch, and the sampling switches and the DAC are switches driven by the sequencer.
 
-Other figures: the typical LSB is 22.76 mV and VREF 0.418 V (lsb, tt, extracted column); the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners, with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_current, cell_spread, cell schematic); the sixteen-row wordline rise is 1.8 ns at fs (access); the comparator decides within 3.7 ns at every corner for a 1.5 mV input, with an offset sigma of 2.5 to 3.4 mV over 30 samples at tt and an estimated noise of 0.2 mV rms (comparator, comparator_noise, schematic); VWL droops by 0.05 to 0.19 mV at the start of evaluation (dotproduct, all five corners). The code gain against s runs from about 0.69 (ss) to 1.5 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. At sf, s = 0 reads 1. Every block also works at the crossings of the specification's ranges (Crossings, schematic).
+Other figures from the same CI run: the typical LSB is 22.76 mV and VREF 0.418 V (lsb, tt, extracted column), the sixteen-row wordline rise is 1.8 ns at fs (access, extracted column), and VWL droops by 0.05 to 0.19 mV at the start of evaluation (dotproduct, all five corners, extracted column). The code gain against s runs from about 0.69 (ss) to 1.5 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. At sf, s = 0 reads 1.
+
+Block figures from benches that CI does not run, run at commit f931208 (whose circuits are those of the CI run) on the schematics: the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners (`make cell-current`), with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_spread, tt). The comparator decides within 3.7 ns at every corner for a 1.5 mV input (comparator, each corner), with an offset sigma of 2.5 to 3.4 mV over 30 samples at tt (comparator, tt, 30 samples) and an estimated noise of 0.2 mV rms (comparator_noise, tt). Every block also works at the crossings of the specification's ranges (Crossings, schematic).
 
 The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
 

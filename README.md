@@ -18,7 +18,7 @@ The active inputs raise their wordlines together for one clock period. Every mat
 
 ## Results
 
-The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circuit bench simulates its extracted netlist. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit a6aae76 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
+The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circuit bench simulates its extracted netlist. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit a6aae76 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. The last CI run, of commit 52772b8, gave every figure of the sign-off report the same. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
 
 | Row | Limit | Result | Bench and corners | Netlist |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ Run the tests (measurement code and the sequencer's testbench and reset test):
 make test
 ```
 
-Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the column layout first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column. `.ci/run` does the whole check that CI runs. In the CI run of commit a6aae76, on a clean clone with an empty HOME, it took 31 minutes on 8 cores and 194 CPU-minutes (user and system time of the whole run), with the model bench and the standby bench on the synthesized logic. The run of commit fe50275, before them, took 27 minutes and 177 CPU-minutes. The cost of each bench is given in CI time.
+Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the column layout first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column. `.ci/run` does the whole check that CI runs. In the CI run of commit a6aae76, on a clean clone with an empty HOME, it took 31 minutes on 8 cores and 194 CPU-minutes (user and system time of the whole run), with the model bench and the standby bench on the synthesized logic. The last run, of commit 52772b8, took 34 minutes and 206 CPU-minutes. The run of commit fe50275, before the model and standby benches, took 27 minutes and 177 CPU-minutes. The cost of each bench is given in CI time.
 
 The block benches at the crossings of the specification's ranges run with `make crossings`, outside CI.
 

@@ -90,7 +90,7 @@ The 8-core estimate keeps the last run's ratio of wall time to CPU time (53 minu
 
 With every change above, the extracted column, its analog configuration and the sign_mismatch row in, `.ci/run` on a clean clone of commit 62bac37 (empty HOME, shared/ beside it, nothing else running) took 24 minutes on 8 cores and 153 CPU-minutes, user and system time of the whole run as /usr/bin/time reports it. A second run of the same circuit at commit fe50275 took 27 minutes and 177 CPU-minutes. The estimates above came out high, because they were scaled from runs made under the load of other jobs. On 2 cores the same work needs 77 to 89 minutes of CPU time per core, so about 80 to 95 minutes with the build, an estimate against the 120 that a landing may take.
 
-With the model bench (tt and ss), its planted fault, the standby bench on the synthesized logic and the readback bench, `.ci/run` on a clean clone of commit a6aae76 took 31 minutes on 8 cores and 194 CPU-minutes (192 user and 2 system), with the last corner of `make model-report` running beside it for its first minutes. The sign-off of signoff/sylmac.toml took 28 minutes of it, the spec check 1339 s and the four planted faults 307 s. On 2 cores that is about 97 minutes of CPU time per core, an estimate against the 120 minutes that a landing may take, with less margin than before.
+With the model bench (tt and ss), its planted fault, the standby bench on the synthesized logic and the readback bench, `.ci/run` on a clean clone of commit a6aae76 took 31 minutes on 8 cores and 194 CPU-minutes (192 user and 2 system), with the last corner of `make model-report` running beside it for its first minutes. The sign-off of signoff/sylmac.toml took 28 minutes of it, the spec check 1339 s and the four planted faults 307 s. On 2 cores that is about 97 minutes of CPU time per core, an estimate against the 120 minutes that a landing may take, with less margin than before. A second run with the same benches, of commit 52772b8 with nothing else running, took 34 minutes and 206 CPU-minutes (204 user and 3 system), the sylmac spec check 1442 s and the faults 396 s, so about 103 minutes per core on 2 cores.
 
 ## Standby with the synthesized logic
 

@@ -22,13 +22,18 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-# Column layout: bitcell10t, precharge and the sixteen-row column
+# Column layout (bitcell10t, precharge, column) and the wordline array beside it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/column.mag
+layout: build/layout/column.mag build/layout/wl_array.mag
 
 build/layout/column.mag: layout/column.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@test -s $@
+
+# The column script empties build/layout, so the array is drawn after it
+build/layout/wl_array.mag: layout/wl_array.tcl build/layout/column.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/wl_array.log 2>&1 || { cat build/wl_array.log; exit 1; }
 	@test -s $@
 
 # Picture of the drawn column for the docs

@@ -27,7 +27,7 @@ xwrite BL BLB 0 0 VDD 0 write_driver
 xsample BL BLB TOPP TOPN SAMPLE VDD 0 sample_switch
 xdac TOPP TOPN DACP0 DACP1 DACP2 DACP3 DACN0 DACN1 DACN2 DACN3 DOFS VREF VDD 0 cdac
 xcomparator TOPP TOPN CMP_CLK CMPP CMPN VDD 0 comparator
-xwires BL BLB TOPP TOPN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 CMPP CMPN 0 wire_loads
+xwires BL BLB TOPP TOPN CMPP CMPN 0 wire_loads
 
 * control buffers on the logic supply
 xbuf_rwl RWL_IN 0 0 VDDL VDDL RWL_EN sky130_fd_sc_hd__buf_8

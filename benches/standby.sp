@@ -34,7 +34,7 @@ xwrite BL BLB WDATA WEN VDD VSS write_driver
 xsample BL BLB TOPP TOPN SAMPLE VDD VSS sample_switch
 xdac TOPP TOPN DACP0 DACP1 DACP2 DACP3 DACN0 DACN1 DACN2 DACN3 DOFS VREF VDD VSS cdac
 xcomparator TOPP TOPN CMP_CLK CMPP CMPN VDD VSS comparator
-xwires BL BLB TOPP TOPN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 CMPP CMPN VSS wire_loads
+xwires BL BLB TOPP TOPN CMPP CMPN VSS wire_loads
 
 * outputs loaded by the next stage
 xload_code0 CODE0 0 0 VDDL VDDL load_code0 sky130_fd_sc_hd__buf_1

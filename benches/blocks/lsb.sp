@@ -26,7 +26,7 @@ xwrite BL BLB 0 0 VDD 0 write_driver
 xsample BL BLB TOPP TOPN SAMPLE VDD 0 sample_switch
 xdac TOPP TOPN 0 0 DACP2 0 0 0 0 0 0 VREF VDD 0 cdac
 xcomparator TOPP TOPN 0 CMPP CMPN VDD 0 comparator
-xwires BL BLB TOPP TOPN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 CMPP CMPN 0 wire_loads
+xwires BL BLB TOPP TOPN CMPP CMPN 0 wire_loads
 .ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
 .ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
 .ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}

@@ -1,7 +1,6 @@
 * Analog path of the model's block runs and line sweep
 
 .include $ROOT/benches/include/levels.spice
-.include $ROOT/spice/wl_array.spice
 .include $ROOT/spice/cdac.spice
 .include $ROOT/spice/wire_loads.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -26,7 +25,7 @@ xwrite BL BLB 0 0 VDD 0 write_driver
 xsample BL BLB TOPP TOPN SAMPLE VDD 0 sample_switch
 xdac TOPP TOPN 0 0 DACP2 0 0 0 0 0 0 VREF VDD 0 cdac
 xcomparator TOPP TOPN 0 CMPP CMPN VDD 0 comparator
-xwires BL BLB TOPP TOPN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 CMPP CMPN 0 wire_loads
+xwires BL BLB TOPP TOPN CMPP CMPN 0 wire_loads
 
 * weights: rows below plus hold +1 (Q low)
 .ic v(xcolumn.xcell0.q)={vdd*(plus<=0)} v(xcolumn.xcell0.qb)={vdd*(plus>0)}

@@ -8,6 +8,9 @@ set out build/layout
 file mkdir $out
 cd $out
 
+# Start from empty cells, because load would paint over an earlier run
+file delete -force wl_driver.mag wl_array.mag
+
 # Row pitch and the first row, as in the column
 set pitch 11.52
 set first_row 4.20
@@ -208,15 +211,16 @@ rect m1 3.70 1.96 10.30 2.29
 foreach x {4.0 5.0 6.0 7.0} { cut mcon $x 2.125 }
 rect v1 9.82 1.995 10.08 2.255
 
-# well tap: VDD sits on the source row, VWLR would sit on the drain row
+# well tap beside the source row, strapped to VDD or up to the VWLR strap
+rect nsd 8.00 1.295 8.40 1.795
+cut nsc 8.20 1.545
 if {$rail_vdd_well eq "VDD"} {
-    set tap_y 1.545
+    rect li 7.72 1.46 8.365 1.63
 } else {
-    set tap_y 2.125
+    rect li 8.115 1.38 8.285 1.71
+    cut mcon 8.20 1.545
+    rect m1 8.05 1.415 8.35 2.29
 }
-rect nsd 8.00 [expr {$tap_y - 0.25}] 8.40 [expr {$tap_y + 0.25}]
-cut nsc 8.20 $tap_y
-rect li 7.72 [expr {$tap_y - 0.085}] 8.365 [expr {$tap_y + 0.085}]
 
 # VWL-side rail switch: twelve fingers of 8 um, low Vt, in a VWLR well
 set fingers 12

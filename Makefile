@@ -36,11 +36,12 @@ build/layout/wl_array.mag: layout/wl_array.tcl build/layout/column.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/wl_array.log 2>&1 || { cat build/wl_array.log; exit 1; }
 	@test -s $@
 
-# Picture of the drawn column for the docs
+# Pictures of the drawn column and wordline array for the docs
 PYTHON_EXE ?= /opt/eda/bin/python3
 layout-png: layout
-	$(SIGNOFF) extract signoff/column.toml column
+	$(SIGNOFF) extract signoff/column.toml column wl_array
 	$(PYTHON_EXE) layout/plot_layout.py build/extracted/column.gds doc/figures/column_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/extracted/wl_array.gds doc/figures/wl_array_layout.png wl_array
 
 # Pin stimulus and schedules of the whole-circuit benches
 stimulus: $(STIMULI:%=build/stimulus/%.json)

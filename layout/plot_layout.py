@@ -1,4 +1,4 @@
-"""Column layout picture for the docs."""
+"""Layout pictures of the drawn blocks for the docs."""
 import sys
 
 import klayout.db as db

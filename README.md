@@ -18,7 +18,7 @@ The active inputs raise their wordlines together for one clock period. Every mat
 
 ## Results
 
-The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circuit bench simulates its extracted netlist. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit a6aae76 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. The last CI run, of commit 52772b8, gave every figure of the sign-off report the same. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
+The column (sixteen bitcell10t and the precharge) and the wordline array are drawn, and every bench that uses them simulates their extracted netlists. The wordline array has been drawn since commit be896b8, later than the CI runs named below, so the table's figures on the whole circuit come from its schematic with estimated wordline loads, unless a row names a later run. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit a6aae76 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. The last CI run, of commit 52772b8, gave every figure of the sign-off report the same. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
 
 | Row | Limit | Result | Bench and corners | Netlist |
 |---|---|---|---|---|
@@ -28,7 +28,9 @@ The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circ
 | sign | 0 values | 0 at each corner | dotproduct, all five corners | extracted column |
 | monotonic | 0 steps | 0 at each corner | dotproduct, all five corners | extracted column |
 | disturb | 0 flipped bits | 0 in every sample; lowest stored-high node 1.77 V at ff and 1.47 V at ss | disturb, ff and ss, 30 mismatch samples each | extracted column |
-| column_disturb (drawn column) | 0 flipped bits | 0 in every sample, same lowest nodes; open on a tool limit, see open items | disturb, ff and ss, 30 samples, `signoff/column.toml` | extracted column |
+| column_disturb (drawn column) | 0 flipped bits | 0 in every sample; lowest stored-high node 1.77 V at ff and 1.47 V at ss | disturb, ff and ss, 30 samples, `signoff/column.toml`, run at commit da2840e | extracted column and wordline array |
+| column_wordline_start (project) | at least 0.99 VWL | 0.99944 at ff and 0.99896 at ss, lowest wordline of all sixteen | disturb, ff and ss, 30 samples, `signoff/column.toml`, run at commit da2840e | extracted column and wordline array |
+| column_line_low (project) | above VWL | 679 mV above at ff and 469 mV above at ss | disturb, ff and ss, 30 samples, `signoff/column.toml`, run at commit da2840e | extracted column and wordline array |
 | ripple_zero | at most 0.5 LSB | 0.014 LSB | ripple, tt | extracted column |
 | ripple_plus8, ripple_minus8 | at most 1 LSB | 0.007 and 0.008 LSB | ripple, tt | extracted column |
 | conversion_time | at most 200 ns | 149.9 ns, every decision resolved | latency, ss at -40 C and 85 C | extracted column |
@@ -52,13 +54,15 @@ The drawn column passes DRC in KLayout and in Magic and matches its schematic in
 
 SYLMAC has no feedback amplifier and no self-biased block, so no stability or start-up row applies. VWL and VREF come from outside through the datasheet's 200 ohm. The cell's dividers hang from VDD through their diodes and are switched by the wordline, the comparator is a clocked latch, and the sampling switches and the DAC are switches driven by the sequencer.
 
+With the wordline array drawn (runs at commit da2840e, `signoff sim signoff/sylmac.toml BENCH --corner CORNER`, extracted column and wordline array), the typical LSB is 22.78 mV against 22.76 mV on the array's schematic (lsb, tt), so lsb_typed reads +0.09 % and vref_typed -0.05 %, and the sixteen-row wordline rise at fs is 1.88 ns against 1.83 ns (access, fs). VWL at rest moves by 8e-7 % on both (rail, tt), and VWLR sits 0.3 uV above VWL instead of 5 nV. The runs on the schematic are of commit 2f92320 with the same commands. The model agrees with the column within 0.109 LSB at tt (model, tt, commit da2840e), against 0.111 LSB in the CI run of commit a6aae76.
+
 Other figures from the same CI run: the typical LSB is 22.76 mV and VREF 0.418 V (lsb, tt, extracted column), the sixteen-row wordline rise is 1.8 ns at fs (access, extracted column), and VWL droops by 0.05 to 0.19 mV at the start of evaluation (dotproduct, all five corners, extracted column). The code gain against s runs from about 0.69 (ss) to 1.5 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. At sf, s = 0 reads 1.
 
 Block figures from benches that CI does not run, run at commit f931208 (whose circuits are those of the CI run) on the schematics: the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners (`make cell-current`), with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_spread, tt). The comparator decides within 3.7 ns at every corner for a 1.5 mV input (comparator, each corner), with an offset sigma of 2.5 to 3.4 mV over 30 samples at tt (comparator, tt, 30 samples) and an estimated noise of 0.2 mV rms (comparator_noise, tt). Every block also works at the crossings of the specification's ranges (Crossings, schematic).
 
 The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
 
-`signoff run --release` was run on the same clone of commit a6aae76 after the CI check. On signoff/sylmac.toml it ends in SIGNOFF OPEN, with sign_mismatch as its only open item, which stands as out of reach with its three recorded attempts (doc/attempts). On signoff/column.toml it ends in SIGNOFF FAIL on column_disturb alone, the row that is open on a limit of signoff (see the column_disturb row above); DRC, LVS, extraction and the layout fault pass.
+`signoff run --release` was run on the same clone of commit a6aae76 after the CI check. On signoff/sylmac.toml it ends in SIGNOFF OPEN, with sign_mismatch as its only open item, which stands as out of reach with its three recorded attempts (doc/attempts). On signoff/column.toml it ended in SIGNOFF FAIL on column_disturb alone, because that configuration then simulated undrawn neighbours of the column; DRC, LVS, extraction and the layout fault passed. The configuration now lists only drawn cells.
 
 ## Getting started
 
@@ -76,7 +80,7 @@ Run the tests (measurement code and the sequencer's testbench and reset test):
 make test
 ```
 
-Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the column layout first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column. `.ci/run` does the whole check that CI runs. In the CI run of commit a6aae76, on a clean clone with an empty HOME, it took 31 minutes on 8 cores and 194 CPU-minutes (user and system time of the whole run), with the model bench and the standby bench on the synthesized logic. The last run, of commit 52772b8, took 34 minutes and 206 CPU-minutes. The run of commit fe50275, before the model and standby benches, took 27 minutes and 177 CPU-minutes. The cost of each bench is given in CI time.
+Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the layouts of the column and the wordline array first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column and wordline array. `.ci/run` does the whole check that CI runs. In the CI run of commit a6aae76, on a clean clone with an empty HOME, it took 31 minutes on 8 cores and 194 CPU-minutes (user and system time of the whole run), with the model bench and the standby bench on the synthesized logic. The last run, of commit 52772b8, took 34 minutes and 206 CPU-minutes. The run of commit fe50275, before the model and standby benches, took 27 minutes and 177 CPU-minutes. The cost of each bench is given in CI time.
 
 The block benches at the crossings of the specification's ranges run with `make crossings`, outside CI.
 
@@ -99,6 +103,22 @@ The column is drawn by a short Magic Tcl script, layout/column.tcl, which `make 
 `signoff extract signoff/column.toml column` matches the layout against spice/column.spice in a few seconds and writes the extracted netlist to build/extracted/column.spice. `make layout-png` draws the picture below from it.
 
 ![Column layout](doc/figures/column_layout.png)
+
+The wordline array is drawn by layout/wl_array.tcl in the same style, and `make layout` runs it after the column script. The script draws wl_driver once and steps it sixteen times at the column's row pitch (11.52 um, starting 4.2 um up, above the precharge), so each driver sits beside its row and its WL output leaves on metal 1 at the height of the column's WL port. Every wordline is therefore the same 3.4 um of metal 1 from the driver's output pull-up to the array's edge, and extracts at 1.4 fF. In each driver the NOR of RWL_EN and WWL_EN sits on an n-well of its own on VDD, the weak output pull-down in the substrate, and the 8/0.35 um low-Vt output pull-up in an n-well on VWLR that runs the length of the array. VDD, VSS and VWLR run along the array in metal 2.
+
+The WRITE inverter, the two rail switches and the VWL decoupling sit at the foot of the drivers, at the end that faces the precharge and the sampling switches, so the 32 enables keep a clear edge. The VDD-side rail switch (4/0.15 um) and the WRITE inverter each have an n-well of their own on VDD. The VWL-side rail switch is twelve low-Vt fingers of 8/0.35 um in an n-well on VWLR, with the sources strapped to the VWL rail on one side and the drains to the VWLR rail on the other. Below it, five 10 x 10 um nfets hold VWL against VSS along the VWL rail. Every device has the size and connections of spice/wl_array.spice and the wl_driver schematic. The array is 11.6 um wide and 258 um long (3020 um2), of which 69 um lie beyond the column's end.
+
+| Port | Layer | Place |
+|---|---|---|
+| RWL_EN0 to RWL_EN15, WWL_EN0 to WWL_EN15 | metal 1 | edge away from the column, beside their row |
+| WL0 to WL15 | metal 1 | edge that faces the column, at the height of the column's WL port |
+| VDD | metal 2 | rail along the drivers, labelled at the far end |
+| VSS, VWL | metal 2 | rails down to the decoupling, labelled at the foot |
+| WRITE | metal 1 | at the WRITE inverter |
+
+VWLR is labelled on its rail, so that benches can probe it as xwordlines.vwlr. `signoff extract signoff/column.toml wl_array` matches the array against spice/wl_array.spice in a few seconds, and `make layout-png` draws the picture below. The array and its driver pass DRC in KLayout and in Magic and match in LVS (`signoff run signoff/column.toml --only drc,lvs,pex` at commit da2840e).
+
+![Wordline array layout](doc/figures/wl_array_layout.png)
 
 ## Pins
 
@@ -147,6 +167,6 @@ The sign decision sees the sampled difference raised by a quarter of an LSB, and
 | benches/ | ngspice benches of the specification rows, and block benches under blocks/ |
 | sylmac/ | stimulus generator, raw-file reader and measurement code |
 | tests/ | pytest cases, their inputs in cases/, and planted faults in faults/ |
-| layout/ | the Magic Tcl script that draws the column, and the script of its picture |
+| layout/ | the Magic Tcl scripts that draw the column and the wordline array, and the script of their pictures |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet, design notes, the design review, the block write-ups, and the figures with the script that draws them |

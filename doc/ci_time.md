@@ -64,6 +64,10 @@ At tt and fs the codes of function, dotproduct and ripple are the same before an
 
 Note that at ss, -40 C the latency bench's codes for s = +8 and -8 moved from 5 and -5 to 6 and -6. With the gain of 0.69 at ss the residue of s = 8 lies 0.02 LSB from a threshold, closer than the 0.012 LSB by which the settings move a sampled difference, so the code at that tie depends on the time steps. No row judges those codes, and their sign is unchanged. The VWL droop is a difference of two interpolated samples of a 0.85 V node, far below the 1 % budget either way, and it moves with the time steps for the same reason.
 
+## Column disturb on the drawn wordline array
+
+The column configuration's disturb bench now runs benches/column_disturb.sp, the extracted column and wordline array with kit buffers and the sampled top plate as its load, in place of the whole-circuit deck. At commit da2840e, `signoff sim signoff/column.toml disturb --corner ss --samples 30 -j 2` took 6.3 CPU-minutes (370 s user and 7 s system, 192 s of wall time) and the same at ff took 6.0 (352 s user and 8 s system, 182 s), at a load of about 4. The two rows of 30 samples cost about 12 CPU-minutes, against 19 for the whole-circuit deck at the same sample count in the table above. The whole-circuit disturb row of signoff/sylmac.toml is unchanged.
+
 ## Planted faults
 
 | Fault | Row today | Runs | Shorter aim |

@@ -182,7 +182,7 @@ A split of the VDD power between the blocks in the last phase was not measured. 
 - The sign of s = +1 and -1 under mismatch misses its row at fs and ss (one sample in sixteen at each).
 - The standby bench simulates the synth stage's netlist of sar_control, not the routed one (no clock tree and no resizing). In ngspice its cells leak about 25 times less than the kit's Liberty files say (2.7 uA at ff, 100 C, 1.95 V for the routed block), so the standby figure rests on the kit's SPICE models. With the Liberty figure in place of the logic's simulated current the total would be about 4.4 uA.
 - The model agrees with the extracted column at every corner within 0.48 LSB (ss is the worst), but its code-error and sign-error figures are estimates, as Model, What the model leaves out explains.
-- Only the column is drawn. Every other block is a schematic with estimated wire loads, so the area of the whole IP is not known, and the column's own disturb row in its layout configuration is left open on a tool limit (the same deck on the same extraction passes in the whole circuit).
+- Only the column and the wordline array are drawn. Every other block is a schematic with estimated wire loads, so the area of the whole IP is not known. The column's own disturb row runs the drawn column with the drawn wordline array, with the sampled top plate as an ideal MIM load behind a transmission gate of kit devices.
 - The typical LSB of 22.76 mV lies above the 12 to 20 mV that the architecture planned.
 - Only VWL = 0.85 V, VREF = 0.418 V, a 200 ohm source impedance and a 50 MHz clock were simulated on transistors. Ripple was applied to VDD only, not to VWL, VREF or VDDL.
 - Mismatch was run only where a row asks for it (disturb, sign under mismatch). The code transfer under mismatch is left to the model.

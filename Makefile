@@ -22,20 +22,26 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-# Column layout: bitcell10t, precharge and the sixteen-row column
+# Column layout (bitcell10t, precharge, column) and the wordline array beside it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/column.mag
+layout: build/layout/column.mag build/layout/wl_array.mag
 
 build/layout/column.mag: layout/column.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@test -s $@
 
-# Picture of the drawn column for the docs
+# The column script empties build/layout, so the array is drawn after it
+build/layout/wl_array.mag: layout/wl_array.tcl build/layout/column.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/wl_array.log 2>&1 || { cat build/wl_array.log; exit 1; }
+	@test -s $@
+
+# Pictures of the drawn column and wordline array for the docs
 PYTHON_EXE ?= /opt/eda/bin/python3
 layout-png: layout
-	$(SIGNOFF) extract signoff/column.toml column
+	$(SIGNOFF) extract signoff/column.toml column wl_array
 	$(PYTHON_EXE) layout/plot_layout.py build/extracted/column.gds doc/figures/column_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/extracted/wl_array.gds doc/figures/wl_array_layout.png wl_array
 
 # Pin stimulus and schedules of the whole-circuit benches
 stimulus: $(STIMULI:%=build/stimulus/%.json)

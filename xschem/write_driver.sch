@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Tri-state write driver} -200 -400 0 0 0.4 0.4 {}
+T {Both lines see an off enable pair between writes, whatever was written last.} -200 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -100 0 0 {name=MPI1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -70 0 1 {name=l_MPI1_d sig_type=std_logic lab=WENB}
 C {devices/lab_pin.sym} -520 -100 0 0 {name=l_MPI1_g sig_type=std_logic lab=WEN}
@@ -31,49 +32,49 @@ C {devices/lab_pin.sym} -480 800 0 1 {name=l_MNI2_b sig_type=std_logic lab=VSS}
 T {local data inverter} -440 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l_MP1_d sig_type=std_logic lab=MIDP1}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l_MP1_g sig_type=std_logic lab=WENB}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l_MP1_g sig_type=std_logic lab=WDATA}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l_MP1_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l_MP1_b sig_type=std_logic lab=VDD}
-T {enable stack: swings 60 fF in 1 ns} 60 -210 0 0 0.2 0.2 {}
+T {data stack: swings 60 fF in 1 ns} 60 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=MP2 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l_MP2_d sig_type=std_logic lab=BL}
-C {devices/lab_pin.sym} -20 50 0 0 {name=l_MP2_g sig_type=std_logic lab=WDATA}
+C {devices/lab_pin.sym} -20 50 0 0 {name=l_MP2_g sig_type=std_logic lab=WENB}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l_MP2_s sig_type=std_logic lab=MIDP1}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l_MP2_b sig_type=std_logic lab=VDD}
-T {data device next to the line} 60 40 0 0 0.2 0.2 {}
+T {enable device next to the line} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l_MN2_d sig_type=std_logic lab=BL}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l_MN2_g sig_type=std_logic lab=WDATA}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l_MN2_g sig_type=std_logic lab=WEN}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l_MN2_s sig_type=std_logic lab=MIDN1}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l_MN2_b sig_type=std_logic lab=VSS}
-T {data device next to the line} 60 290 0 0 0.2 0.2 {}
+T {enable device next to the line} 60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l_MN1_d sig_type=std_logic lab=MIDN1}
-C {devices/lab_pin.sym} -20 550 0 0 {name=l_MN1_g sig_type=std_logic lab=WEN}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l_MN1_g sig_type=std_logic lab=WDATA}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l_MN1_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l_MN1_b sig_type=std_logic lab=VSS}
-T {enable stack} 60 540 0 0 0.2 0.2 {}
+T {data stack} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP3 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l_MP3_d sig_type=std_logic lab=MIDP2}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=l_MP3_g sig_type=std_logic lab=WENB}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l_MP3_g sig_type=std_logic lab=WDATAB}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l_MP3_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l_MP3_b sig_type=std_logic lab=VDD}
 T {as MP1} 660 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 50 0 0 {name=MP4 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 80 0 1 {name=l_MP4_d sig_type=std_logic lab=BLB}
-C {devices/lab_pin.sym} 580 50 0 0 {name=l_MP4_g sig_type=std_logic lab=WDATAB}
+C {devices/lab_pin.sym} 580 50 0 0 {name=l_MP4_g sig_type=std_logic lab=WENB}
 C {devices/lab_pin.sym} 620 20 0 1 {name=l_MP4_s sig_type=std_logic lab=MIDP2}
 C {devices/lab_pin.sym} 620 50 0 1 {name=l_MP4_b sig_type=std_logic lab=VDD}
 T {as MP2} 660 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MN4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l_MN4_d sig_type=std_logic lab=BLB}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l_MN4_g sig_type=std_logic lab=WDATAB}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l_MN4_g sig_type=std_logic lab=WEN}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l_MN4_s sig_type=std_logic lab=MIDN2}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l_MN4_b sig_type=std_logic lab=VSS}
 T {as MN2} 660 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 550 0 0 {name=MN3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 520 0 1 {name=l_MN3_d sig_type=std_logic lab=MIDN2}
-C {devices/lab_pin.sym} 580 550 0 0 {name=l_MN3_g sig_type=std_logic lab=WEN}
+C {devices/lab_pin.sym} 580 550 0 0 {name=l_MN3_g sig_type=std_logic lab=WDATAB}
 C {devices/lab_pin.sym} 620 580 0 1 {name=l_MN3_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l_MN3_b sig_type=std_logic lab=VSS}
 T {as MN1} 660 540 0 0 0.2 0.2 {}

@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -20,6 +21,11 @@ HELD_LEVELS = (0.05, 0.40)
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COMPARATORS = 24
 OFFSET_SPAN = 0.08
+
+# The decks are independent, so up to four run at once with one ngspice thread each.
+# Longest first, so that the line sweep and the offsets do not end the bench alone.
+JOBS = int(os.environ.get("MODEL_JOBS", "4"))
+DECK_ORDER = ("sweep", "comparator_offset", "edge", "line_cap", "cell_spread", "comparator_noise", "cell_iv")
 
 
 class BenchError(Exception):
@@ -54,14 +60,23 @@ def write_deck(name, folder, header, netlist, control=(), source=None):
 
 
 def run_deck(deck):
-    print(f"model bench: running {deck.name}", flush=True)
+    print(f"model bench: starting {deck.name}", flush=True)
     log = deck.with_suffix(".log")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log.open("w"),
                             stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1", ROOT=str(ROOT)))
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "Error" in text or "error:" in text.lower():
         raise BenchError(f"{deck.name} failed, see {log}")
+    print(f"model bench: {deck.name} done", flush=True)
     return text
+
+
+def run_decks(decks):
+    """Run the decks side by side and return each log by deck name."""
+    names = sorted(decks, key=lambda name: DECK_ORDER.index(name) if name in DECK_ORDER else len(DECK_ORDER))
+    with ThreadPoolExecutor(max_workers=max(1, min(JOBS, len(names)))) as pool:
+        texts = list(pool.map(lambda name: run_deck(decks[name]), names))
+    return dict(zip(names, texts))
 
 
 def read_columns(path, columns):
@@ -88,8 +103,7 @@ def echoed(text, name):
 
 # Block runs
 
-def cell_current(folder, header, netlist, vdd):
-    run_deck(write_deck("cell_iv", folder, header, netlist))
+def cell_current(folder, vdd):
     curves = {}
     for key, name in (("nominal", "cell_iv"), ("vwl", "cell_iv_vwl"), ("vdd", "cell_iv_vdd")):
         line, currents = read_columns(folder / f"{name}.txt", 2)
@@ -105,8 +119,7 @@ def cell_current(folder, header, netlist, vdd):
             "vwl_gain_per_v": gain("vwl", 0.01), "vdd_gain_per_v": gain("vdd", 0.05)}
 
 
-def line_capacitance(folder, header, netlist, vdd):
-    run_deck(write_deck("line_cap", folder, header, netlist))
+def line_capacitance(folder, vdd):
     draw = 10e-6
     runs = {name: read_columns(folder / f"line_{name}.txt", 4) for name in ("common", "single", "top")}
 
@@ -141,14 +154,20 @@ def line_capacitance(folder, header, netlist, vdd):
             "dac_unit_v": float(np.mean(unit)), "top_f": float(top_f)}
 
 
-def edge_charge(folder, header, netlist, vdd, iv):
+EDGE_RUNS = [(level, 1, plus) for level in HELD_LEVELS for plus in (1, 0)] + [(HELD_LEVELS[0], 16, 16)]
+
+
+def edge_deck(folder, header, netlist, vdd):
     control = ["set num_threads=1"]
-    runs = [(level, 1, plus) for level in HELD_LEVELS for plus in (1, 0)] + [(HELD_LEVELS[0], 16, 16)]
-    for index, (level, rows, plus) in enumerate(runs):
+    for index, (level, rows, plus) in enumerate(EDGE_RUNS):
         control += [f"alterparam vhold={vdd - level:.4f}", f"alterparam active={rows}", f"alterparam plus={plus}",
                     "alterparam pre_off=1", "reset", "run",
                     f"wrdata edge_{index}.txt vhold_bl#branch vhold_blb#branch v(VWL)", "destroy all"]
-    run_deck(write_deck("edge", folder, header, netlist, control))
+    return write_deck("edge", folder, header, netlist, control)
+
+
+def edge_charge(folder, vdd, iv):
+    runs = EDGE_RUNS
     line = np.array(iv["line_v"])
     window = (WINDOW_NS[1] - WINDOW_NS[0]) * 1e-9
 
@@ -179,9 +198,12 @@ def mismatch_header(folder, header):
     return path
 
 
-def comparator_offsets(folder, header, netlist, vdd):
-    """Trip points of separately drawn comparators under one slow differential ramp; header draws mismatch."""
-    period, count = 20e-9, 61
+OFFSET_PERIOD, OFFSET_STROBES = 20e-9, 61
+
+
+def comparator_offset_deck(folder, header, netlist, vdd):
+    """Separately drawn comparators under one slow differential ramp; header draws mismatch."""
+    period, count = OFFSET_PERIOD, OFFSET_STROBES
     stop = period * (count + 1)
     lines = ["* Comparator offsets under mismatch", "", f".param vcm={vdd - 0.12:.4f}", "",
              "* supply, clock and a ramp of the differential input",
@@ -199,7 +221,13 @@ def comparator_offsets(folder, header, netlist, vdd):
     lines += [".endc", ".end"]
     source = folder / "comparator_offset.template"
     source.write_text("\n".join(lines) + "\n")
-    text = run_deck(write_deck("comparator_offset", folder, header, netlist, source=source))
+    return write_deck("comparator_offset", folder, header, netlist, source=source)
+
+
+def comparator_offsets(text):
+    """Trip points of the comparators from the offset deck's log."""
+    period = OFFSET_PERIOD
+    stop = period * (OFFSET_STROBES + 1)
 
     # Take the input at the strobe before each flip, less half a strobe step
     slope = OFFSET_SPAN / stop
@@ -207,36 +235,46 @@ def comparator_offsets(folder, header, netlist, vdd):
     return [-OFFSET_SPAN / 2 + slope * (strobe - period / 2) for strobe in strobes]
 
 
-def spread_parameters(folder, header, netlist, vdd):
-    mismatch = mismatch_header(folder, header)
-    spread_deck = ROOT / "benches" / "blocks" / "cell_spread.sp"
-    text = run_deck(write_deck("cell_spread", folder, mismatch, netlist, source=spread_deck))
-    offsets = comparator_offsets(folder, mismatch, netlist, vdd)
-    noise_deck = ROOT / "benches" / "blocks" / "comparator_noise.sp"
-    noise = run_deck(write_deck("comparator_noise", folder, header, netlist, source=noise_deck))
+def spread_parameters(logs):
+    text, noise = logs["cell_spread"], logs["comparator_noise"]
+    offsets = comparator_offsets(logs["comparator_offset"])
     return {"cell_sigma": echoed(text, "sigma_pct") / 100, "offset_sigma_v": float(np.std(offsets, ddof=1)),
             "offset_mean_v": float(np.mean(offsets)), "comparator_noise_v": echoed(noise, "noise_uv_rms") * 1e-6,
             "comparators": COMPARATORS}
 
 
-def block_parameters(folder, header, netlist, vdd, temperature):
-    iv = cell_current(folder, header, netlist, vdd)
+def block_decks(folder, header, netlist, vdd):
+    mismatch = mismatch_header(folder, header)
+    return {"cell_iv": write_deck("cell_iv", folder, header, netlist),
+            "line_cap": write_deck("line_cap", folder, header, netlist),
+            "edge": edge_deck(folder, header, netlist, vdd),
+            "cell_spread": write_deck("cell_spread", folder, mismatch, netlist,
+                                      source=ROOT / "benches" / "blocks" / "cell_spread.sp"),
+            "comparator_offset": comparator_offset_deck(folder, mismatch, netlist, vdd),
+            "comparator_noise": write_deck("comparator_noise", folder, header, netlist,
+                                           source=ROOT / "benches" / "blocks" / "comparator_noise.sp")}
+
+
+def block_parameters(folder, logs, vdd, temperature):
+    iv = cell_current(folder, vdd)
     return {"vdd": vdd, "temperature_k": temperature + 273.15, "window_s": (WINDOW_NS[1] - WINDOW_NS[0]) * 1e-9,
-            "cell": iv, "line": line_capacitance(folder, header, netlist, vdd),
-            "edge": edge_charge(folder, header, netlist, vdd, iv),
-            "spread": spread_parameters(folder, header, netlist, vdd)}
+            "cell": iv, "line": line_capacitance(folder, vdd), "edge": edge_charge(folder, vdd, iv),
+            "spread": spread_parameters(logs)}
 
 
 # Transistor side
 
-def column_sweep(folder, header, netlist):
+def sweep_deck(folder, header, netlist):
     control = ["set num_threads=1"]
     for s in range(-16, 17):
         active, plus = dot_product_rows(s)
         control += [f"alterparam active={active}", f"alterparam plus={plus}", "reset", "run",
                     "let split = v(BLB) - v(BL)", f"meas tran diff find split at={MEASURE_NS}n",
                     f'echo "split_{s + 16} = $&diff"', "destroy all"]
-    text = run_deck(write_deck("sweep", folder, header, netlist, control))
+    return write_deck("sweep", folder, header, netlist, control)
+
+
+def column_sweep(text):
     return [echoed(text, f"split_{s + 16}") for s in range(-16, 17)]
 
 
@@ -250,15 +288,21 @@ def main():
         vdd = float(_environment("SIGNOFF_VDD"))
         temperature = float(_environment("SIGNOFF_TEMP"))
         corner = _environment("SIGNOFF_CORNER")
+
+        # Write every deck, run them side by side, then read the block runs
+        decks = {"sweep": sweep_deck(folder, header, netlist)}
+        if not arguments.parameters:
+            decks.update(block_decks(folder, header, netlist, vdd))
+        logs = run_decks(decks)
         if arguments.parameters:
             parameters = model.load_parameters(arguments.parameters)
         else:
-            parameters = block_parameters(folder, header, netlist, vdd, temperature)
+            parameters = block_parameters(folder, logs, vdd, temperature)
             (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
         column = model.Column(parameters)
         values = range(-16, 17)
         predicted = [column.split_v(*dot_product_rows(s)) for s in values]
-        measured = column_sweep(folder, header, netlist)
+        measured = column_sweep(logs["sweep"])
         lsb = model.typed_lsb()
         error = [(p - m) / lsb for p, m in zip(predicted, measured)]
         for s, p, m, e in zip(values, predicted, measured, error):

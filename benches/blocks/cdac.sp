@@ -1,16 +1,16 @@
 * Sampling switch and capacitor DAC
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/include/levels.spice
 .include $ROOT/spice/cdac.spice
 
-.param vref = 0.256
 .param swing = 0.24
 .param edge = 150p
 
-* Supplies and reference
+* Supplies and reference at the typed levels
 Vdd vdd 0 {vdd}
 Vref vref_in 0 {vref}
-Rref vref_in vref 200
+Rref vref_in vref {rref}
 
 * Bitlines
 * Ramp BL at 12 mV/ns for 20 ns, the fastest evaluation, then hold it for
@@ -26,6 +26,11 @@ Xcblb blb 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 * Keep the 20 ns schedule of the sequencer. SAMPLE opens 10 ns after the
 * evaluation ends, DOFS follows, then one DAC group moves per cycle. The N
 * bit-3 group moves last, after the write, so that both bit-3 groups are measured.
+* The comparator clock is high for the first half of each of the five compare
+* cycles, as CMP_CLK = CLK & compare in the sequencer, through the same buf_2.
+Vcmp_clk cmp_clk_in 0 pwl(0 0 60n 0 {60n+edge} {vdd} 70n {vdd} {70n+edge} 0
++ 80n 0 {80n+edge} {vdd} 90n {vdd} {90n+edge} 0 100n 0 {100n+edge} {vdd} 110n {vdd} {110n+edge} 0
++ 120n 0 {120n+edge} {vdd} 130n {vdd} {130n+edge} 0 140n 0 {140n+edge} {vdd} 150n {vdd} {150n+edge} 0)
 Vsample sample_in 0 pulse({vdd} 0 40n {edge} {edge} 300n 600n)
 Vdofs dofs_in 0 pulse(0 {vdd} 50n {edge} {edge} 300n 600n)
 Vdacp3 dacp3_in 0 pulse(0 {vdd} 70n {edge} {edge} 300n 600n)
@@ -40,6 +45,7 @@ Xbdacn2 dacn2_in 0 0 vdd vdd dacn2 sky130_fd_sc_hd__buf_2
 Xbdacp1 dacp1_in 0 0 vdd vdd dacp1 sky130_fd_sc_hd__buf_2
 Xbdacn0 dacn0_in 0 0 vdd vdd dacn0 sky130_fd_sc_hd__buf_2
 Xbdacn3 dacn3_in 0 0 vdd vdd dacn3 sky130_fd_sc_hd__buf_2
+Xbcmp_clk cmp_clk_in 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 
 * Unused DAC inputs
 Xbidle 0 0 0 vdd vdd idle sky130_fd_sc_hd__buf_2
@@ -48,14 +54,16 @@ Xbidle 0 0 0 vdd vdd idle sky130_fd_sc_hd__buf_2
 Xsw bl blb topp topn sample vdd 0 sample_switch
 Xdac topp topn idle dacp1 idle dacp3 dacn0 idle dacn2 dacn3 dofs vref vdd 0 cdac
 
-* Comparator input load
-Xloadp 0 topp 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-Xloadn 0 topn 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* Comparator on the top plates, its outputs loaded by the sequencer's input buffers
+Xcomparator topp topn cmp_clk cmpp cmpn vdd 0 comparator
+Xloadp cmpp 0 0 vdd vdd loadp sky130_fd_sc_hd__buf_1
+Xloadn cmpn 0 0 vdd vdd loadn sky130_fd_sc_hd__buf_1
 
 .tran 10p 200n
 
 * Figures
-* Every step is taken at the end of its half period, when the comparator strobes.
+* Every step is taken 0.1 ns before the comparator clock rises, where the comparator
+* reads the top plates. Each step therefore holds one strobe and its reset.
 
 * Tracking and sampling
 .meas tran track_top find par('v(topp)-v(topn)') at=39.9n
@@ -68,15 +76,15 @@ Xloadn 0 topn 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 nf=1 ad=0.696 as=0.696 pd=
 
 * DAC steps
 .meas tran before_ofs find par('v(topp)-v(topn)') at=49.9n
-.meas tran after_ofs find par('v(topp)-v(topn)') at=60n
-.meas tran before_p3 find par('v(topp)-v(topn)') at=69.9n
-.meas tran after_p3 find par('v(topp)-v(topn)') at=80n
-.meas tran before_n2 find par('v(topp)-v(topn)') at=89.9n
-.meas tran after_n2 find par('v(topp)-v(topn)') at=100n
-.meas tran before_p1 find par('v(topp)-v(topn)') at=109.9n
-.meas tran after_p1 find par('v(topp)-v(topn)') at=120n
-.meas tran before_n0 find par('v(topp)-v(topn)') at=129.9n
-.meas tran after_n0 find par('v(topp)-v(topn)') at=140n
+.meas tran after_ofs find par('v(topp)-v(topn)') at=59.9n
+.meas tran before_p3 find par('v(topp)-v(topn)') at=59.9n
+.meas tran after_p3 find par('v(topp)-v(topn)') at=79.9n
+.meas tran before_n2 find par('v(topp)-v(topn)') at=79.9n
+.meas tran after_n2 find par('v(topp)-v(topn)') at=99.9n
+.meas tran before_p1 find par('v(topp)-v(topn)') at=99.9n
+.meas tran after_p1 find par('v(topp)-v(topn)') at=119.9n
+.meas tran before_n0 find par('v(topp)-v(topn)') at=119.9n
+.meas tran after_n0 find par('v(topp)-v(topn)') at=139.9n
 .meas tran before_n3 find par('v(topp)-v(topn)') at=179.9n
 .meas tran after_n3 find par('v(topp)-v(topn)') at=189.9n
 .meas tran offset_mv param='1000*(after_ofs-before_ofs)'
@@ -90,12 +98,17 @@ Xloadn 0 topn 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 nf=1 ad=0.696 as=0.696 pd=
 .meas tran lsb_mv param='step0_mv'
 .meas tran ctop_units param='1000*vref/lsb_mv'
 
+* Kickback of the first strobe, held while the comparator stays latched
+.meas tran latched find par('v(topp)-v(topn)') at=69.9n
+.meas tran strobe_kick_mv param='1000*(latched-after_ofs)'
+.meas tran decision find par('v(cmpp)-v(cmpn)') at=69.9n
+
 * VREF at the end of each half period
-.meas tran vref_ofs find v(vref) at=60n
-.meas tran vref_p3 find v(vref) at=80n
-.meas tran vref_n2 find v(vref) at=100n
-.meas tran vref_p1 find v(vref) at=120n
-.meas tran vref_n0 find v(vref) at=140n
+.meas tran vref_ofs find v(vref) at=59.9n
+.meas tran vref_p3 find v(vref) at=79.9n
+.meas tran vref_n2 find v(vref) at=99.9n
+.meas tran vref_p1 find v(vref) at=119.9n
+.meas tran vref_n0 find v(vref) at=139.9n
 .meas tran vref_low min v(vref) from=45n to=150n
 .meas tran vref_peak_mv param='1000*(vref-vref_low)'
 .meas tran vref_kick_mv param='1000*max(max(max(abs(vref_ofs-vref),abs(vref_p3-vref)),max(abs(vref_n2-vref),abs(vref_p1-vref))),abs(vref_n0-vref))'
@@ -111,16 +124,17 @@ run
 
 * Settling of each step
 * A step counts as settled from the last time it lies more than 0.1 LSB away
-* from its mean over 18.5 to 19 ns after the control edge.
+* from its mean over 9.4 to 9.9 ns after the control edge, just before the next
+* strobe. The window ends there because the strobe kicks the top plates.
 let diff = v(topp) - v(topn)
-let before = (time gt 129.5n) * (time lt 129.9n)
-let after = (time gt 139.5n) * (time lt 140n)
+let before = (time gt 119.4n) * (time lt 119.9n)
+let after = (time gt 139.4n) * (time lt 139.9n)
 let tolerance = 0.1 * abs(mean(after * diff) / mean(after) - mean(before * diff) / mean(before))
 let settle = 0
 foreach start 50 70 90 110 130
   let begin = $start * 1e-9
-  let window = (time gt begin) * (time lt begin + 18.5e-9)
-  let tail = (time gt begin + 18.5e-9) * (time lt begin + 19e-9)
+  let window = (time gt begin) * (time lt begin + 9.4e-9)
+  let tail = (time gt begin + 9.4e-9) * (time lt begin + 9.9e-9)
   let final = mean(tail * diff) / mean(tail)
   let last = vecmax(window * (abs(diff - final) gt tolerance) * time) - begin
   let last_ns = 1e9 * last

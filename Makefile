@@ -10,9 +10,9 @@ CELLS := bitcell10t precharge wl_driver write_driver sample_switch dac_switch co
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 STIMULI := function dotproduct latency power standby readback ripple sign_mismatch
 
-.PHONY: all setup netlists stimulus layout layout-png test sweep cell-current crossings model-report plots signoff clean
+.PHONY: all setup netlists stimulus metered layout layout-png test sweep cell-current crossings model-report plots signoff clean
 
-all: netlists stimulus layout
+all: netlists stimulus metered layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,12 @@ build/spice/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# Top level with a 0 V meter on each block's supply pins, for the power bench's split by block
+metered: build/spice/sylmac_metered.spice
+
+build/spice/sylmac_metered.spice: spice/sylmac.spice benches/include/sylmac_bench.spice sylmac/metered.py
+	$(PYTHON) -m sylmac.metered
 
 # Column layout: bitcell10t, precharge and the sixteen-row column
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -282,6 +282,34 @@ def standby_figures(waves, vdd, schedule):
     return figures
 
 
+# Blocks of the power split: each lists its meters in the metered top level and the node of each meter
+POWER_BLOCKS = {
+    "column": {"v.xdut.vmeter_column_vdd": "vdd"},
+    "comparator": {"v.xdut.vmeter_comparator_vdd": "vdd"},
+    "wl_array_vdd": {"v.xdut.vmeter_wordlines_vdd": "vdd"},
+    "wl_array_vwl": {"v.xdut.vmeter_wordlines_vwl": "vwl"},
+    "cdac": {"v.xdut.vmeter_dac_vdd": "vdd", "v.xdut.vmeter_dac_vref": "vref",
+             "v.xdut.vmeter_sample_vdd": "vdd", "v.xdut.vmeter_write_vdd": "vdd"},
+}
+LOGIC_METERS = {"v.xdut.vmeter_logic_vddl": "vddl"}
+SPLIT_TOLERANCE_PCT = 1.0
+
+
+def block_energies_pj(waves, window_ns, conversions):
+    """Energy per conversion that each block takes through its supply meters, and the logic's apart."""
+    time = waves.time * 1e9
+    scale = 1e3 * (window_ns[1] - window_ns[0]) / len(conversions)
+
+    def energy(meters):
+        return scale * sum(window_mean(time, branch(waves, meter) * vector(waves, node), window_ns)
+                                  for meter, node in meters.items())
+
+    figures = {f"{block}_pj": energy(meters) for block, meters in POWER_BLOCKS.items()}
+    figures["blocks_pj"] = sum(figures.values())
+    figures["logic_vddl_pj"] = energy(LOGIC_METERS)
+    return figures
+
+
 POWER_PHASES = (("c0_high", 0.0, 10.0), ("evaluation", 10.0, 30.0), ("after_wordlines", 30.0, 40.0),
                 ("conversion", 40.0, 200.0))
 
@@ -442,6 +470,11 @@ def run(bench, folder, schedule_path, vdd):
             figures[f"{node.removesuffix('_src')}_uw"] = average_power_uw(waves, window, {source: node})
         for phase, charge in phase_charges_pc(waves, conversions).items():
             figures[f"vdd_{phase}_pc"] = charge
+
+        # Split the energy per conversion by block; the blocks must add up to the supplies' total
+        figures["analog_pj"] = 1e-3 * figures["analog_uw"] * (window[1] - window[0]) / len(conversions)
+        figures.update(block_energies_pj(waves, window, conversions))
+        figures["split_error_pct"] = 100 * (figures["blocks_pj"] / figures["analog_pj"] - 1)
         return figures
     if bench == "standby":
         return standby_figures(waves, vdd, schedule)

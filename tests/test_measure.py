@@ -195,6 +195,47 @@ def test_phase_charges_need_the_source(tmp_path):
         measure.phase_charges_pc(rawfile.read(path), [{"start_ns": 0.0}])
 
 
+def test_block_energies_known_answer(tmp_path):
+    # 1 uA into the column and 2 uA into the comparator at VDD, 1 uA into the logic at VDDL
+    time = np.arange(0, 400.5, 0.5) * 1e-9
+    meters = [meter for meters in measure.POWER_BLOCKS.values() for meter in meters]
+    meters += list(measure.LOGIC_METERS)
+    currents = {meter: np.zeros_like(time) for meter in meters}
+    currents["v.xdut.vmeter_column_vdd"] += 1e-6
+    currents["v.xdut.vmeter_comparator_vdd"] += 2e-6
+    currents["v.xdut.vmeter_logic_vddl"] += 1e-6
+    names = ["time", "vdd", "vwl", "vref", "vddl"] + [f"{meter}#branch" for meter in meters]
+    levels = [np.full_like(time, level) for level in (VDD, 0.85, 0.418, VDD)]
+    path = write_raw(tmp_path / "power.raw", names, [time] + levels + [currents[meter] for meter in meters])
+    energies = measure.block_energies_pj(rawfile.read(path), (0.0, 400.0), [{}, {}])
+    assert energies["column_pj"] == pytest.approx(0.36, rel=1e-6)
+    assert energies["comparator_pj"] == pytest.approx(0.72, rel=1e-6)
+    assert energies["cdac_pj"] == pytest.approx(0.0, abs=1e-12)
+    assert energies["blocks_pj"] == pytest.approx(1.08, rel=1e-6)
+    assert energies["logic_vddl_pj"] == pytest.approx(0.36, rel=1e-6)
+
+
+def test_metered_top_level_moves_every_supply_pin():
+    from sylmac import metered
+    text, meters = metered.metered_top((pathlib.Path(__file__).parent.parent / "spice" / "sylmac.spice").read_text())
+    instances, current = [], None
+    for line in text.splitlines():
+        if line.lower().startswith("x"):
+            current = [line]
+            instances.append(current)
+        elif line.startswith("+") and current is not None:
+            current.append(line)
+        else:
+            current = None
+    for lines in instances:
+        nodes = " ".join(lines).split()[1:-1]
+        assert not set(nodes) & set(metered.SUPPLIES), lines[0]
+    names = {name for name, _, _ in meters}
+    for block_meters in list(measure.POWER_BLOCKS.values()) + [measure.LOGIC_METERS]:
+        for meter in block_meters:
+            assert meter.removeprefix("v.xdut.") in names
+
+
 def test_power_patterns_select_every_row():
     for pattern in stimulus.POWER_PATTERNS:
         program = stimulus.power_program(pattern)

@@ -15,7 +15,8 @@ Rref vref_in vref {rref}
 * Bitlines
 * Ramp BL at 12 mV/ns for 20 ns, the fastest evaluation, then hold it for
 * 10 ns before SAMPLE opens. A write later pulls BL to ground with SAMPLE open.
-Vbl bl_in 0 pwl(0 {vdd} 10n {vdd} 30n {vdd-swing} 150n {vdd-swing} 150.15n 0 170n 0 170.15n {vdd})
+* The write starts 5 ns after the last comparator reset, so that the reset is not counted as write kick.
+Vbl bl_in 0 pwl(0 {vdd} 10n {vdd} 30n {vdd-swing} 155n {vdd-swing} 155.15n 0 175n 0 175.15n {vdd})
 Rbl bl_in bl 200
 Xcbl bl 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 Vblb blb_in 0 {vdd}
@@ -28,7 +29,10 @@ Xcblb blb 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 * bit-3 group moves last, after the write, so that both bit-3 groups are measured.
 * The comparator clock is high for the first half of each of the five compare
 * cycles, as CMP_CLK = CLK & compare in the sequencer, through the same buf_2.
-Vcmp_clk cmp_clk_in 0 pwl(0 0 60n 0 {60n+edge} {vdd} 70n {vdd} {70n+edge} 0
+* A lead strobe at 20 ns, while the plates track, stands in for the last strobe
+* of the previous conversion. Without it the first strobe of a fresh comparator
+* leaves about 0.5 LSB on the plates (note Comparator state before the first strobe).
+Vcmp_clk cmp_clk_in 0 pwl(0 0 20n 0 {20n+edge} {vdd} 30n {vdd} {30n+edge} 0 60n 0 {60n+edge} {vdd} 70n {vdd} {70n+edge} 0
 + 80n 0 {80n+edge} {vdd} 90n {vdd} {90n+edge} 0 100n 0 {100n+edge} {vdd} 110n {vdd} {110n+edge} 0
 + 120n 0 {120n+edge} {vdd} 130n {vdd} {130n+edge} 0 140n 0 {140n+edge} {vdd} 150n {vdd} {150n+edge} 0)
 Vsample sample_in 0 pulse({vdd} 0 40n {edge} {edge} 300n 600n)
@@ -37,7 +41,7 @@ Vdacp3 dacp3_in 0 pulse(0 {vdd} 70n {edge} {edge} 300n 600n)
 Vdacn2 dacn2_in 0 pulse(0 {vdd} 90n {edge} {edge} 300n 600n)
 Vdacp1 dacp1_in 0 pulse(0 {vdd} 110n {edge} {edge} 300n 600n)
 Vdacn0 dacn0_in 0 pulse(0 {vdd} 130n {edge} {edge} 300n 600n)
-Vdacn3 dacn3_in 0 pulse(0 {vdd} 180n {edge} {edge} 300n 600n)
+Vdacn3 dacn3_in 0 pulse(0 {vdd} 185n {edge} {edge} 300n 600n)
 Xbsample sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 Xbdofs dofs_in 0 0 vdd vdd dofs sky130_fd_sc_hd__buf_2
 Xbdacp3 dacp3_in 0 0 vdd vdd dacp3 sky130_fd_sc_hd__buf_2
@@ -85,8 +89,8 @@ Xloadn cmpn 0 0 vdd vdd loadn sky130_fd_sc_hd__buf_1
 .meas tran after_p1 find par('v(topp)-v(topn)') at=119.9n
 .meas tran before_n0 find par('v(topp)-v(topn)') at=119.9n
 .meas tran after_n0 find par('v(topp)-v(topn)') at=139.9n
-.meas tran before_n3 find par('v(topp)-v(topn)') at=179.9n
-.meas tran after_n3 find par('v(topp)-v(topn)') at=189.9n
+.meas tran before_n3 find par('v(topp)-v(topn)') at=184.9n
+.meas tran after_n3 find par('v(topp)-v(topn)') at=194.9n
 .meas tran offset_mv param='1000*(after_ofs-before_ofs)'
 .meas tran step3_mv param='1000*(before_p3-after_p3)'
 .meas tran step2_mv param='1000*(after_n2-before_n2)'
@@ -97,6 +101,14 @@ Xloadn cmpn 0 0 vdd vdd loadn sky130_fd_sc_hd__buf_1
 .meas tran offset_units param='offset_mv/step0_mv'
 .meas tran lsb_mv param='step0_mv'
 .meas tran ctop_units param='1000*vref/lsb_mv'
+
+* Movement of the plate that holds still during the first group step
+.meas tran topn_before_p3 find v(topn) at=59.9n
+.meas tran topn_after_p3 find v(topn) at=79.9n
+.meas tran still_side_p3_mv param='1000*(topn_after_p3-topn_before_p3)'
+.meas tran topp_before_p3 find v(topp) at=59.9n
+.meas tran topp_after_p3 find v(topp) at=79.9n
+.meas tran moved_side_p3_mv param='1000*(topp_before_p3-topp_after_p3)'
 
 * Kickback of the first strobe, held while the comparator stays latched
 .meas tran latched find par('v(topp)-v(topn)') at=69.9n
@@ -114,9 +126,9 @@ Xloadn cmpn 0 0 vdd vdd loadn sky130_fd_sc_hd__buf_1
 .meas tran vref_kick_mv param='1000*max(max(max(abs(vref_ofs-vref),abs(vref_p3-vref)),max(abs(vref_n2-vref),abs(vref_p1-vref))),abs(vref_n0-vref))'
 
 * Write with SAMPLE open
-.meas tran before_write find par('v(topp)-v(topn)') at=149.9n
-.meas tran write_low min par('v(topp)-v(topn)') from=149.9n to=179.9n
-.meas tran write_high max par('v(topp)-v(topn)') from=149.9n to=179.9n
+.meas tran before_write find par('v(topp)-v(topn)') at=154.9n
+.meas tran write_low min par('v(topp)-v(topn)') from=154.9n to=184.9n
+.meas tran write_high max par('v(topp)-v(topn)') from=154.9n to=184.9n
 .meas tran write_kick_mv param='1000*max(abs(write_low-before_write),abs(write_high-before_write))'
 
 .control

@@ -282,13 +282,15 @@ def standby_figures(waves, vdd, schedule):
     return figures
 
 
-# Blocks of the power split: each lists its meters in the metered top level and the node of each meter
+# Blocks of the power split: each lists its meters in the metered top level and the source node of each
+# meter's supply. A block's current is charged at its source's voltage, not at the pin, so that the loss in
+# the 200 ohm source impedance of VWL and VREF counts with the block that draws the current.
 POWER_BLOCKS = {
     "column": {"v.xdut.vmeter_column_vdd": "vdd"},
     "comparator": {"v.xdut.vmeter_comparator_vdd": "vdd"},
     "wl_array_vdd": {"v.xdut.vmeter_wordlines_vdd": "vdd"},
-    "wl_array_vwl": {"v.xdut.vmeter_wordlines_vwl": "vwl"},
-    "cdac": {"v.xdut.vmeter_dac_vdd": "vdd", "v.xdut.vmeter_dac_vref": "vref",
+    "wl_array_vwl": {"v.xdut.vmeter_wordlines_vwl": "vwl_src"},
+    "cdac": {"v.xdut.vmeter_dac_vdd": "vdd", "v.xdut.vmeter_dac_vref": "vref_src",
              "v.xdut.vmeter_sample_vdd": "vdd", "v.xdut.vmeter_write_vdd": "vdd"},
 }
 LOGIC_METERS = {"v.xdut.vmeter_logic_vddl": "vddl"}

@@ -204,7 +204,7 @@ def test_block_energies_known_answer(tmp_path):
     currents["v.xdut.vmeter_column_vdd"] += 1e-6
     currents["v.xdut.vmeter_comparator_vdd"] += 2e-6
     currents["v.xdut.vmeter_logic_vddl"] += 1e-6
-    names = ["time", "vdd", "vwl", "vref", "vddl"] + [f"{meter}#branch" for meter in meters]
+    names = ["time", "vdd", "vwl_src", "vref_src", "vddl"] + [f"{meter}#branch" for meter in meters]
     levels = [np.full_like(time, level) for level in (VDD, 0.85, 0.418, VDD)]
     path = write_raw(tmp_path / "power.raw", names, [time] + levels + [currents[meter] for meter in meters])
     energies = measure.block_energies_pj(rawfile.read(path), (0.0, 400.0), [{}, {}])

@@ -46,15 +46,17 @@ The column (sixteen bitcell10t and the precharge) is drawn, and every whole-circ
 | lsb_typed, vref_typed (project) | within 2 % | -0.003 % and +0.04 % | lsb, tt | extracted column |
 | readback (project) | 0 rows | 0: every weight reads back after a 2 us clock stop | readback, ff | extracted column, sar_control through d_cosim |
 | model_sign_margin (project) | at least 3 sigma | 6.1 at tt, 3.9 at ss | model, tt and ss | model |
+| latency_sign (project) | 0 values | 0 at -40 C and 85 C (run of commit e205241); the planted offset_on_wrong_plate reads 1 at each | latency, ss at -40 C and 85 C | extracted column |
+| power_split (project) | within 1 % | 0.000 %: the blocks' 8.509 pJ per conversion equal the supplies' 8.509 pJ (run of commit e34fafd) | power, tt | extracted column |
 | sign_mismatch (project) | 0 values | 1 at fs and 1 at ss: sample 14 of 16 reads s = -1 as 0; pending with three recorded attempts | sign_mismatch, fs and ss, 16 mismatch samples each | extracted column |
 
 The drawn column passes DRC in KLayout and in Magic and matches its schematic in LVS, and so do bitcell10t and the precharge on their own (`signoff run signoff/column.toml`). The column is 13.8 um wide and 189 um long (2611 um2), and BL and BLB load 24.0 fF each in its extraction.
 
 SYLMAC has no feedback amplifier and no self-biased block, so no stability or start-up row applies. VWL and VREF come from outside through the datasheet's 200 ohm. The cell's dividers hang from VDD through their diodes and are switched by the wordline, the comparator is a clocked latch, and the sampling switches and the DAC are switches driven by the sequencer.
 
-Other figures from the same CI run: the typical LSB is 22.76 mV and VREF 0.418 V (lsb, tt, extracted column), the sixteen-row wordline rise is 1.8 ns at fs (access, extracted column), and VWL droops by 0.05 to 0.19 mV at the start of evaluation (dotproduct, all five corners, extracted column). The code gain against s runs from about 0.69 (ss) to 1.5 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. At sf, s = 0 reads 1.
+Other figures from the same CI run: the typical LSB is 22.76 mV and VREF 0.418 V (lsb, tt, extracted column), the sixteen-row wordline rise is 1.8 ns at fs (access, extracted column), and VWL droops by 0.05 to 0.19 mV at the start of evaluation (dotproduct, all five corners, extracted column). The code gain against s runs from about 0.69 (ss) to 1.5 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. At sf, s = 0 reads 1 in that run. With the write driver's enable devices next to the lines (commit 0f91fe2), s = 0 reads 0 at every corner, and at tt s = +8 and +9 no longer read one high (dotproduct at each corner, extracted column, runs outside CI listed in the note Write driver device on one line only).
 
-Block figures from benches that CI does not run, run at commit f931208 (whose circuits are those of the CI run) on the schematics: the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners (`make cell-current`), with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_spread, tt). The comparator decides within 3.7 ns at every corner for a 1.5 mV input (comparator, each corner), with an offset sigma of 2.5 to 3.4 mV over 30 samples at tt (comparator, tt, 30 samples) and an estimated noise of 0.2 mV rms (comparator_noise, tt). Every block also works at the crossings of the specification's ranges (Crossings, schematic).
+Block figures from benches that CI does not run, run at commit f931208 (whose circuits are those of the CI run) on the schematics: the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners (`make cell-current`), with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_spread, tt). The comparator decides within 3.7 ns at every corner for a 1.5 mV input (comparator, each corner), with an offset sigma of 2.5 to 3.4 mV over 30 samples at tt (comparator, tt, 30 samples) and an estimated noise of 0.2 mV rms (comparator_noise, tt). Every block also works at the crossings of the specification's ranges (Crossings, schematic). The cdac bench, with the comparator on the top plates, gives a DAC unit of 22.64 mV and C(top) of 18.47 units at tt (`signoff sim signoff/sylmac.toml cdac --corner tt` at commit e34fafd). The leakage bench compares one inv_1 and one dfrtp_1 in ngspice with the kit's Liberty at ff, 1.95 V, 100 C, where the Liberty lies 9 to 39 times above ngspice (`signoff sim signoff/sylmac.toml leakage --corner ff --at vdd=1.95 --at temp=100` at commit e205241, see Analog power).
 
 The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
 

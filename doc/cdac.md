@@ -4,7 +4,7 @@ The sampling path copies the bitline pair onto two capacitor arrays and then res
 
 The split keeps both single-row values away from their thresholds. With code gain g at a corner, s = -1 is decided by the sign comparison with a margin of (g - 0.25) LSB, and s = +1 by the last comparison with a margin of (g - 0.25) LSB as well. With one offset of half an LSB both margins were (g - 0.5) LSB. With a gain of exactly one the code is s for every s except +16, which gives 15, and the quarter LSB keeps s = 0 off a tie. In the whole circuit at tt the codes of s = +5 to +14 read one high (dotproduct, tt, schematic), because there the sampled difference lies 0.25 to 0.5 LSB above s DAC units, which the half-LSB offset used to absorb. The code error stays within the specification's limit of one code.
 
-A group of n units moves the differential top-plate voltage by n x VREF x Cu / C(top), where C(top) is the whole held top-plate node. With VREF = 0.256 V the typical step is 15.11 mV per unit. VREF must be set so that this step equals the column's typical LSB, using VREF = LSB x C(top) / Cu.
+A group of n units moves the differential top-plate voltage by n x VREF x Cu / C(top), where C(top) is the whole held top-plate node, including the comparator's inputs. With the typed VREF of 0.418 V the typical step is 22.64 mV per unit in the cdac bench. VREF must be set so that this step equals the column's typical LSB, using VREF = LSB x C(top) / Cu.
 
 ## Ports
 
@@ -56,7 +56,7 @@ Every capacitor is its own sky130_fd_pr__cap_mim_m3_1 instance, with c0 (the top
 | Dummy | 1.75 | 0.75 | tied to VSS | tied to VSS |
 | Offset | 0.25 | 0.25 | tied to VSS | DOFS |
 
-A unit is a 3.6 x 3.6 um plate, a half unit a 2.5 x 2.5 um plate and a quarter unit a 1.7 x 1.7 um plate. Each side holds 15 units, two half units and two quarter units, so both top plates see the same capacitance and the same edge effects at every corner. The dummies and the offset twin on TOPP are never switched. They keep their bottom plates at VREF through their own dac_switch, so both top plates also see the same switch diffusion. C(top) is 16.93 Cu (476 fF) at typical. The array gives 16.5 Cu, and the comparator load and switch diffusions add the rest.
+A unit is a 3.6 x 3.6 um plate, a half unit a 2.5 x 2.5 um plate and a quarter unit a 1.7 x 1.7 um plate. Each side holds 15 units, two half units and two quarter units, so both top plates see the same capacitance and the same edge effects at every corner. The dummies and the offset twin on TOPP are never switched. They keep their bottom plates at VREF through their own dac_switch, so both top plates also see the same switch diffusion. C(top) is 18.47 Cu (519 fF) at typical with the comparator on the plates. The array gives 16.5 Cu, and the comparator's inputs and the switch diffusions add the rest.
 
 ### VREF decoupling
 
@@ -64,79 +64,96 @@ The reference reaches the IP through 200 ohm. Inside a conversion the largest dr
 
 ## Testbench
 
-The testbench (bench cdac) drives BL and BLB through 200 ohm, each line with a 50 fF MIM capacitor for the bare bitline. VREF comes through 200 ohm from 0.256 V. SAMPLE, DOFS and the DAC inputs are driven by sky130_fd_sc_hd__buf_2 cells from 150 ps edges on the 20 ns schedule of the sequencer. Each top plate is loaded by a 2.4/0.5 um nfet gate (about 10 fF) that stands in for the comparator.
+The testbench (bench cdac) drives BL and BLB through 200 ohm, each line with a 50 fF MIM capacitor for the bare bitline. VREF comes through the datasheet's 200 ohm from the typed VREF of the shared levels (0.418 V). SAMPLE, DOFS and the DAC inputs are driven by sky130_fd_sc_hd__buf_2 cells from 150 ps edges on the 20 ns schedule of the sequencer. The top plates are loaded by the project's comparator itself, instantiated by name, so that the bench always holds the present design. Its clock comes through a sky130_fd_sc_hd__buf_2, as CMP_CLK does from the sequencer, and it is high for the first half of each of the five compare cycles. Its outputs are loaded by one sky130_fd_sc_hd__buf_1 each, like the sequencer's input buffers.
 
 | Time (ns) | Event |
 |---|---|
 | 10 to 30 | BL falls by 240 mV at 12 mV/ns, BLB stays at VDD |
+| 20 to 30 | Lead strobe while the plates track, in place of the last strobe of the previous conversion |
 | 40 | SAMPLE opens |
 | 50 | DOFS rises |
-| 70, 90, 110, 130 | DACP3, DACN2, DACP1, DACN0 rise |
-| 150 to 170 | BL is pulled to 0 V and back, as in a write, with SAMPLE open |
-| 180 | DACN3 rises, so that both bit-3 groups are measured |
+| 60, 80, 100, 120, 140 | The comparator clock rises, and falls 10 ns later |
+| 70, 90, 110, 130 | DACP3, DACN2, DACP1, DACN0 rise, as the comparator resets |
+| 155 to 175 | BL is pulled to 0 V and back, as in a write, with SAMPLE open |
+| 185 | DACN3 rises, so that both bit-3 groups are measured |
 
 To run it, build the cells and start one corner:
 
 ```
-make build/spice/sample_switch.spice build/spice/dac_switch.spice
+make netlists
 signoff sim signoff/sylmac.toml cdac --corner tt
 ```
+
+Every difference is read 0.1 ns before a rising edge of the comparator clock, where the comparator reads the plates, so each group step contains one strobe and its reset.
 
 | Figure | Meaning |
 |---|---|
 | track_mv | Top-plate difference minus line difference, 0.1 ns before SAMPLE opens |
 | sampled_mv | V(TOPP) - V(TOPN) 5 ns after SAMPLE opens |
 | injection_mv | sampled_mv minus the line difference |
-| offset_mv | Change made by DOFS |
+| offset_mv | Change made by DOFS, from 49.9 to 59.9 ns |
 | offset_units | offset_mv / lsb_mv |
-| step3_mv to step0_mv | Change made by each group, taken 10 ns after its edge. step3_mv is the TOPP group of 7.5 units. lsb_mv is step0_mv. |
-| step3n_mv | Change made by the TOPN bit-3 group of 8.5 units |
+| step3_mv to step0_mv | Change made by each group, from one strobe to the next. step3_mv is the TOPP group of 7.5 units. lsb_mv is step0_mv. |
+| step3n_mv | Change made by the TOPN bit-3 group of 8.5 units, with the comparator in reset |
 | msb_split_units | (step3n_mv - step3_mv) / lsb_mv, twice the offset added after the sign decision |
 | ctop_units | C(top) / Cu, from VREF / lsb_mv |
-| settle_ns | Worst time, from the control edge at the buffer input, for a step to stay within 0.1 LSB of its final value |
-| vref_peak_mv | Largest VREF dip during the conversion |
-| vref_kick_mv | Worst VREF error at the end of a half period |
+| moved_side_p3_mv, still_side_p3_mv | Change of V(TOPP) and of V(TOPN) over the bit-3 step of TOPP. TOPN is not switched. |
+| strobe_kick_mv | Change of the difference from just before the first held strobe to the end of its latched half period |
+| settle_ns | Worst time, from the control edge at the buffer input, for a step to stay within 0.1 LSB of its value 9.4 to 9.9 ns after the edge, just before the next strobe |
+| vref_peak_mv | Largest VREF dip during the conversion, strobes included |
+| vref_kick_mv | Worst VREF error just before a strobe |
 | write_kick_mv | Largest change of the held difference during the write |
 
 ## Results
 
-All figures come from the schematic, without mismatch, with `signoff sim signoff/sylmac.toml cdac --corner CORNER`, and each corner takes about 13 s.
+The figures come from the schematic, without mismatch, with `signoff sim signoff/sylmac.toml cdac --corner tt` at commit e34fafd, which took 20 CPU-seconds. The former bench, with a 2.4/0.5 um nfet gate on each plate in place of the comparator and VREF at 0.256 V, is shown for comparison (same command at commit 2f92320). Only tt was run on the present bench.
+
+| Figure | Present bench, tt | Former bench, tt |
+|---|---|---|
+| track_mv | -0.007 | -0.019 |
+| sampled_mv | 241.9 | 240.7 |
+| injection_mv | 1.90 | 0.72 |
+| offset_mv | 6.67 | 3.68 |
+| offset_units | 0.295 | 0.243 |
+| step3_mv (TOPP, 7.5 units) | 174.6 | 113.3 |
+| step3n_mv (TOPN, 8.5 units) | 196.7 | 128.5 |
+| msb_split_units | 0.975 | 1.004 |
+| step2_mv | 90.22 | 60.48 |
+| step1_mv | 45.51 | 30.23 |
+| step0_mv | 22.64 | 15.12 |
+| ctop_units | 18.47 | 16.93 |
+| moved_side_p3_mv, still_side_p3_mv | 182.8, -8.1 | |
+| strobe_kick_mv | -45.1 | |
+| settle_ns | 4.81 | 1.29 |
+| vref_peak_mv | 14.4 | 6.48 |
+| vref_kick_mv | 0.061 | below 0.001 |
+| write_kick_mv | 4.74 | 0.010 |
+
+C(top) is 9 % larger than the former bench gave, so at the typed VREF one unit is 22.64 mV, 0.5 % below the typed LSB of 22.76 mV. The groups of bits 2 to 0 keep their 4 : 2 : 1 ratio within 0.5 %. Every other figure moves because the comparator is not a passive load:
+
+- While it is latched, the comparator pulls the held difference by 45 mV (2 LSB). The pull is released when it resets, but the step taken across the first held strobe (step3_mv) still shows 7.71 units where the array gives 7.5, and the TOPN plate, which is not switched, falls by 8.1 mV over that step. The bit-3 split therefore adds 0.975 LSB after the sign decision instead of 1.0.
+- The residue depends on the comparator's state before the first held strobe. Without the lead strobe, the same bench gave msb_split_units 0.70, still_side_p3_mv -11.9 and offset_units 0.253 (see the note Comparator state before the first strobe).
+- A step settles in 3.1 to 4.8 ns, because the comparator's reset edge coincides with the DAC edge. The 10 ns half period leaves 5 ns of margin.
+- The write kick of 4.7 mV is taken with the comparator in reset and the plates held. The former figure of 0.010 mV had no comparator input device under the plates.
+
+The figures below come from the former bench (nfet load, VREF at 0.256 V) and were not rerun on the present one. They are kept for the corner and crossing trends of the array and switches alone.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| track_mv | -0.019 | -0.50 | -0.001 | -0.013 | -0.047 |
-| sampled_mv | 240.7 | 240.1 | 240.9 | 240.7 | 240.7 |
 | injection_mv | 0.72 | 0.14 | 0.85 | 0.73 | 0.68 |
-| offset_mv | 3.68 | 3.87 | 3.48 | 3.68 | 3.68 |
 | offset_units | 0.243 | 0.256 | 0.230 | 0.243 | 0.243 |
-| step3_mv (TOPP, 7.5 units) | 113.3 | 113.6 | 112.9 | 113.4 | 113.3 |
-| step3n_mv (TOPN, 8.5 units) | 128.5 | 128.8 | 128.1 | 128.5 | 128.5 |
 | msb_split_units | 1.004 | 1.003 | 1.002 | 1.004 | 1.003 |
-| step2_mv | 60.48 | 60.54 | 60.40 | 60.48 | 60.47 |
-| step1_mv | 30.23 | 30.26 | 30.14 | 30.23 | 30.23 |
 | step0_mv | 15.12 | 15.13 | 15.13 | 15.12 | 15.12 |
 | ctop_units | 16.93 | 16.91 | 16.92 | 16.93 | 16.93 |
 | settle_ns | 1.29 | 1.66 | 1.03 | 1.24 | 1.37 |
-| vref_peak_mv | 6.48 | 6.49 | 6.44 | 6.53 | 6.40 |
-| vref_kick_mv | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 |
 | write_kick_mv | 0.010 | 0.002 | 0.16 | 0.032 | 0.002 |
 
-The steps keep the 8 : 4 : 2 : 1 ratio within 0.05 % at tt, ss, sf and fs. At ff the held difference drifts by about 3.3 uV/ns through the off pfet on the BLB side, and the step figures show it as a ratio error of up to 0.4 %. Over a 100 ns hold the drift amounts to 0.35 mV (0.02 LSB). At ss the injection figure includes the 0.48 mV that is still unsettled before the opening.
-
-The same bench was run at the crossings of the supply and temperature ranges, with `--at vdd=V --at temp=T` added to the command. These runs and the mismatch samples below were made on the earlier array, with a half-unit offset plate and equal bit-3 groups, and were not repeated on the present one.
-
-| Corner, supply, temperature | injection_mv | offset_mv | step0_mv | settle_ns | write_kick_mv |
-|---|---|---|---|---|---|
-| ff, 1.62 V, 85 C | 0.86 | 7.35 | 15.09 | 1.22 | 0.16 |
-| ss, 1.62 V, 85 C | 0.34 | 7.72 | 15.16 | 1.88 | 0.033 |
-| sf, 1.62 V, -40 C | 0.49 | 7.55 | 15.11 | 1.41 | 0.002 |
-| fs, 1.98 V, 85 C | 0.72 | 7.54 | 15.14 | 1.32 | 0.14 |
-
-Five mismatch samples at tt (`--samples 5`) gave injection_mv from 0.68 to 0.76, offset_mv from 7.54 to 7.57 and step0_mv from 15.08 to 15.13.
+In the former bench the steps kept the 8 : 4 : 2 : 1 ratio within 0.05 % at tt, ss, sf and fs. At ff the held difference drifted by about 3.3 uV/ns through the off pfet on the BLB side (0.35 mV over a 100 ns hold). Earlier crossing runs and five mismatch samples of an older array (half-unit offset plate, equal bit-3 groups) are in the history of this page and were not repeated.
 
 ## Limitations
 
-- The offset plate is 0.256 LSB at ss and 0.230 LSB at ff, because the edge bias of the high and low capacitor corners changes the small plate more than the unit. The half units of the bit-3 split hold 0.50 LSB within 0.5 % at every corner.
+- In the former bench the offset plate was 0.256 LSB at ss and 0.230 LSB at ff, because the edge bias of the high and low capacitor corners changes the small plate more than the unit, and the half units of the bit-3 split held 0.50 LSB within 0.5 % at every corner.
 - The bench line sources are stiff, so the top plate settles through the switch against all of C(top). In the column the bitline floats after evaluation and the top plate settles faster, which makes track_mv a pessimistic figure.
-- vref_kick_mv prints between 1e-6 and 1e-4 mV. If it is ever held to a row, list it in the bench's as_printed, because the value looks like a missing unit prefix.
+- vref_kick_mv printed between 1e-6 and 1e-4 mV in the former bench. If it is ever held to a row, list it in the bench's as_printed, because such a value looks like a missing unit prefix.
 - The kit MIM model has no bottom-plate parasitic, and no wire load is placed on TOPP or TOPN. The estimated wire loads will raise C(top) and lower the step for a given VREF.
+- The comparator's effect on the plates (latched pull, first-strobe residue, reset settling) belongs to the comparator in use. The bench picks it up by name, so rerun it after a change of the comparator.

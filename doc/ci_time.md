@@ -68,12 +68,12 @@ Note that at ss, -40 C the latency bench's codes for s = +8 and -8 moved from 5 
 
 | Fault | Row today | Runs | Shorter aim |
 |---|---|---|---|
-| offset_on_wrong_plate | function_typical (tt) | one function run, and its clean run | latency at ss, -40 C and 85 C, where s = +1 reads 0 when the offset capacitor is on TOPP; the latency post now prints `sign_errors` over its seven conversions |
+| offset_on_wrong_plate | latency_sign (latency, ss at -40 C and 85 C), formerly function_typical (tt) | two latency runs, formerly one function run, each with its clean run | done |
 | sign_from_wrong_side | logic_bench | Icarus only | already short |
 | rail_well_on_vwlr | vwl_rest (rail, five corners) | five short DC-like runs | already short |
 | comparator_pair_width | model_sign_margin (model bench, tt and ss) | two model bench runs after `make netlists` | already short; a copy with the patch gave a sign margin of 2.585 sigma at tt (offset sigma 7.3 mV) against 6.1 without it |
 
-With the offset_on_wrong_plate patch applied to a copy, `signoff sim signoff/sylmac.toml latency --corner ss -j 1` printed sign_errors = 1 at -40 C and at 85 C (s = +1 read as 0), while conversion_ns stayed at 149.88 and 149.89 ns and met its row, so the latency bench catches the fault only through a sign row. That aim needs a project row on `latency.sign_errors` (at most 0, corner ss at -40 C and 85 C) in signoff/sylmac.toml. The two latency runs cost about 3.4 CPU-minutes against about 6 for one function run at tt, and they run side by side, which shortens the tail of the sign-off run.
+The latency bench catches offset_on_wrong_plate only through the sign of its seven conversions (s = 0, +1, -1, +7, -8, +8, 0), because conversion_ns does not move. The project row latency_sign holds `latency.sign_errors` at 0 at ss, -40 C and 85 C, the corners at which the latency bench already runs for conversion_time, so the row adds no simulation to the spec check. See Planted fault on the latency bench below for the runs.
 
 ## Whole run
 
@@ -109,4 +109,36 @@ Together the two benches take about 6.4 CPU-minutes, where the old standby deck 
 
 ## Model bench
 
-The model bench runs at tt and ss in CI (rows model_agreement and model_sign_margin). One run writes and simulates seven short decks in sequence: the cell's read current, the line capacitance, the held-line edge charge, the cell spread, the comparator offsets, the comparator noise and the 33-value line sweep. At tt, on the extracted column, `signoff sim signoff/sylmac.toml model --corner tt` took 3.1 CPU-minutes (user time of the command at a load of about 2), of which the line sweep took about 1.5 and the comparator offsets about 1. The planted fault comparator_pair_width runs the same bench at tt and ss once more on its patched copy, so the model adds about 13 CPU-minutes to the whole run.
+The model bench runs at tt and ss in CI (rows model_agreement and model_sign_margin). One run writes seven short decks: the cell's read current, the line capacitance, the held-line edge charge, the cell spread, the comparator offsets, the comparator noise and the 33-value line sweep. It now writes them all first and then runs them side by side, at most four ngspice runs at once with one thread each, longest first (below). Before that change they ran in sequence. At tt, on the extracted column, `signoff sim signoff/sylmac.toml model --corner tt` took 3.1 CPU-minutes (user time of the command at a load of about 2), of which the line sweep took about 1.5 and the comparator offsets about 1. The planted fault comparator_pair_width runs the same bench at tt and ss once more on its patched copy, so the model adds about 13 CPU-minutes to the whole run.
+
+### Decks side by side
+
+The decks share no results, so only the reading of their outputs waits for all of them. The number of decks run at once is MODEL_JOBS (default 4). Each deck still runs in the bench's own folder under signoff's start-up file, so every deck draws the same mismatch as before. Both runs below simulated the circuit of commit 2f92320 at tt on the extracted column, on the same machine with other jobs at a load of 3 to 5. The parallel run used MODEL_JOBS=2, because no more than two ngspice runs were allowed on this machine at a time. A run with four was not made.
+
+| Model bench | Decks at once | CPU time (user, s) | Wall time (s) |
+|---|---|---|---|
+| in sequence (commit 2f92320) | 1 | 200.3 | 204 |
+| side by side (commit 72ca332) | 2 | 213.0 | 109 |
+
+Every figure that the bench prints (the 33 lines of model and column per s, bitline_error_lsb 0.1112, sign_margin_sigma 6.093, gain_error_pct 1.027, cell_sigma_pct 1.701, offset_sigma_mv 2.91 and ktc_uv_rms 178.5) is the same in both runs, and so are parameters.json and model.json byte for byte. The CPU time does not fall. The wall time halves with two decks at once, and with four it is bounded by the line sweep, the longest deck, so the bench no longer ends the CI run alone on one core for three minutes.
+
+## Changes of the repairs round
+
+Each figure is the user time of one `signoff sim signoff/sylmac.toml BENCH --corner CORNER` under /usr/bin/time on the same machine, between 03:41 and 04:22 UTC of one session, at a load of 2 to 5.
+
+| Bench | Change | CPU time before (s) | CPU time after (s) | In CI |
+|---|---|---|---|---|
+| model, tt | decks side by side | 200.3 (2f92320) | 213.0 (two at once) | tt and ss, and twice more under comparator_pair_width |
+| power, tt | metered copy of the top level, energy by block | 75.9 (2f92320) | 74.9 (e34fafd) | tt |
+| latency, ss at -40 C and 85 C | no change of the deck; new row latency_sign | | 135.1 (e205241), 136.8 with offset_on_wrong_plate | ss, two runs |
+| function, tt (the former aim of offset_on_wrong_plate) | | 292.6 (2f92320) | | tt and the other corners |
+| dotproduct, each corner | write driver (commit 0f91fe2) | 253 to 306 (2f92320) | 256 to 297 (0f91fe2) | all five |
+| cdac, tt | comparator load, typed VREF | 17.5 (2f92320) | 20.1 (96eb485) | no, block bench |
+| leakage, ff at 1.95 V and 100 C | new | | 5.5 (e205241) | no, block bench |
+
+The meters cost nothing that these runs can show, and power_split and latency_sign are judged on figures of runs that CI makes anyway. The planted fault offset_on_wrong_plate now reruns the latency bench at ss, -40 C and 85 C (two runs of about 136 s) in place of one function run at tt (293 s). With its clean run counted as before, that saves about 5 CPU-minutes per CI run on this machine, and somewhat more under the load of CI. The two latency runs can also go side by side. The model bench keeps its CPU time but stops holding the tail of the run.
+
+With the patch of offset_on_wrong_plate applied to a copy of commit e34fafd, `signoff sim signoff/sylmac.toml latency --corner ss -j 1` gave sign_errors = 1 at -40 C and at 85 C and missed latency_sign, while conversion_time stayed met (149.87 and 149.88 ns). The same command on the clean tree gave sign_errors = 0 at both. The command was run with `-j 1` in place of `-j 2` to keep to two ngspice runs on the machine, which runs the two temperatures in turn and does not change a figure.
+
+Starting from the 206 CPU-minutes of commit 52772b8, these changes give an estimate of about 200 to 201 CPU-minutes for the same rows. The limit of 200 is therefore not shown to be met, and there is no room for more benches, so more must be saved before benches are added. No further saving was found in this round that keeps every row's corners, samples, patterns and rules. The candidates that remain are the costs already named above: the expansion of the kit's transistor subcircuits (15 to 18 s per whole-circuit run, about 14 CPU-minutes over the 52 whole-circuit runs and samples of a CI run), and the two extra model runs of comparator_pair_width (about 7 CPU-minutes). Neither was changed. The figure for the whole run is an estimate until CI runs these commits.
+

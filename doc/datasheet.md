@@ -8,7 +8,7 @@ The active inputs raise their wordlines together for one clock period. Each cell
 
 After power-up, hold RST_N low, then release it. READY rises at the first rising edge of CLK after the release. The weights are not reset, so you must write all sixteen before the first conversion. A weight is written by raising WE with its row on WADDR and its value on WDIN (1 stores +1) at a rising edge where READY is high. A conversion is started by raising START with the inputs on X at a rising edge where READY is high. CODE is valid once DONE rises, eight cycles later.
 
-The code follows s with a gain g that depends on the corner and is not trimmed. At the typical corner the codes fit g = 1.036 to 1.042, and the code is min(s, 15) except that s = +7 to +14 read one code high. The bitline difference itself lies within 1 % of one typical LSB per count, and the extra code comes from the comparator, which resolves the bit-3 decision with a systematic offset of more than 5 mV at the lower common mode of that decision (see the note Codes one high at typical for s = +7 to +14). At the other corners the code keeps the sign of every nonzero s and is monotonic in s, but its gain runs from about 0.69 (ss) to 1.5 (ff) and its error is not limited. At sf, s = 0 reads 1. The sequencer lowers every threshold by part of an LSB, so that no value sits on a tie. The sign decision sees s raised by a quarter of an LSB and every later decision by three quarters. The code is therefore floor(g s + 0.75) when g s + 0.25 is positive or zero and min(-1, floor(g s + 0.75)) otherwise, clipped to -16 and 15.
+The code follows s with a gain g that depends on the corner and is not trimmed. At the typical corner the codes fit g = 1.036 to 1.042, and the code is min(s, 15) except that s = +7 to +14 read one code high. The bitline difference itself lies within 1 % of one typical LSB per count, and the extra code comes from the comparator, which resolves the bit-3 decision with a systematic offset of more than 5 mV at the lower common mode of that decision (see the note Codes one high at typical for s = +7 to +14). At the other corners the code keeps the sign of every nonzero s and is monotonic in s, but its gain runs from about 0.69 (ss) to 1.5 (ff) and its error is not limited. At sf, s = 0 reads 1 in the CI run of commit a6aae76. Since commit 0f91fe2, which gives both bitlines the same off device in the write driver, s = 0 reads 0 at every corner and at tt only s = +7 and +10 to +14 read one high (dotproduct at each corner, extracted column, outside CI). The sequencer lowers every threshold by part of an LSB, so that no value sits on a tie. The sign decision sees s raised by a quarter of an LSB and every later decision by three quarters. The code is therefore floor(g s + 0.75) when g s + 0.25 is positive or zero and min(-1, floor(g s + 0.75)) otherwise, clipped to -16 and 15.
 
 ![Output code against s at every corner](figures/code_vs_s.png)
 
@@ -130,7 +130,7 @@ Every figure below comes from the CI run of commit a6aae76 (`signoff run signoff
 | The same at s = +8 and -8 | at most 1 LSB | 0.007 and 0.008 LSB at tt, at most 0.014 LSB at every corner | all five | extracted column | CI, a6aae76 |
 | Evaluation plus conversion, every decision resolved | at most 200 ns | 149.9 ns | ss at -40 C and 85 C | extracted column | CI, a6aae76 |
 | Analog power at 5 M conversions per second, every input active | at most 50 uW | 42.6 uW | tt | extracted column | CI, a6aae76 |
-| Standby current, clock stopped in idle | at most 5 uA | 1.77 uA (VDD 1.71, VDDL 0.09 uA), sar_control as its synthesized kit cells | ff | extracted column, synthesized logic | CI, a6aae76 |
+| Standby current, clock stopped in idle | at most 5 uA | 1.77 uA (VDD 1.71, VDDL 0.09 uA), sar_control as its synthesized kit cells on the kit's SPICE models (see Not characterised) | ff | extracted column, synthesized logic | CI, a6aae76 |
 | Rows read back wrong after a 2 us clock stop | 0 | 0 | ff | extracted column, sar_control through d_cosim | CI, a6aae76 |
 | Sign of s = +1 and -1 from one row, with mismatch | 0 values | 1 at fs and 1 at ss (sample 14 of 16 reads s = -1 as 0), unmet | fs and ss, 16 mismatch samples each | extracted column | CI, a6aae76 |
 | Single-row read static noise margin | at least 200 mV (stretch) | 647 mV | ss | cell schematic | CI, a6aae76 |
@@ -173,14 +173,25 @@ The VDD charge per conversion, counted from the C0 rising edge, shows where the 
 | Load gates recovering after the wordlines fall | 30 to 40 ns | 0.82 pC |
 | Precharge, comparator, DAC and sampling switches | 40 to 200 ns | 2.80 pC |
 
-A split of the VDD power between the blocks in the last phase was not measured. The power of VDDL, which feeds sar_control and its buffers, is not part of the analog power and was not measured during conversions. With the clock stopped, the four supplies (VDD, VWL, VREF and VDDL) draw 1.77 uA at ff, with sar_control simulated as its synthesized kit cells (standby bench).
+The energy per conversion by block comes from the same bench with a meter on each block's supply pins (`signoff sim signoff/sylmac.toml power --corner tt` at commit e34fafd, extracted column, a run outside CI):
+
+| Block | Energy per conversion |
+|---|---|
+| Column (cells and precharge), VDD | 3.24 pJ |
+| Comparator, VDD | 3.22 pJ |
+| Wordline array, VDD | 1.01 pJ |
+| Wordline array, VWL | 0.78 pJ |
+| CDAC, sampling switches and write driver, VDD and VREF | 0.25 pJ |
+| Total | 8.51 pJ |
+
+The power of VDDL, which feeds sar_control and its buffers, is not part of the analog power. In the same run the interface buffers around the sequencer drew 1.01 pJ per conversion from VDDL, with the sequencer itself in d_cosim. With the clock stopped, the four supplies (VDD, VWL, VREF and VDDL) draw 1.77 uA at ff, with sar_control simulated as its synthesized kit cells (standby bench).
 
 ## Not characterised
 
 - ngspice has no periodic noise analysis and its devices are silent in transient. No figure above includes noise. The comparator noise is only an estimate from .noise on its schematic.
 - No trim is applied. Every error above is untrimmed, and the code gain at corners other than tt is not held to a limit.
 - The sign of s = +1 and -1 under mismatch misses its row at fs and ss (one sample in sixteen at each).
-- The standby bench simulates the synth stage's netlist of sar_control, not the routed one (no clock tree and no resizing). In ngspice its cells leak about 25 times less than the kit's Liberty files say (2.7 uA at ff, 100 C, 1.95 V for the routed block), so the standby figure rests on the kit's SPICE models. With the Liberty figure in place of the logic's simulated current the total would be about 4.4 uA.
+- The standby figure rests on the kit's SPICE models, not on its Liberty. The standby bench simulates the synth stage's netlist of sar_control (no clock tree and no resizing) with the same device models and corner as the analog blocks, which draw 95 % of the standby current. At the Liberty's own process, supply and temperature (ff, 1.95 V, 100 C), the kit's SPICE cells leak 21 to 31 times less than sky130_fd_sc_hd__ff_100C_1v95.lib says for dfrtp_1 in each of its twelve states, and 9 and 39 times less for inv_1 (leakage bench, Analog power, Logic leakage), so the two sources disagree in the cells themselves. Which one silicon follows is not known. With the Liberty leakage of the routed block (2.7 uA) in place of the logic's simulated current, the total would be about 4.4 uA, still under the limit.
 - The model agrees with the extracted column at every corner within 0.48 LSB (ss is the worst), but its code-error and sign-error figures are estimates, as Model, What the model leaves out explains.
 - Only the column is drawn. Every other block is a schematic with estimated wire loads, so the area of the whole IP is not known, and the column's own disturb row in its layout configuration is left open on a tool limit (the same deck on the same extraction passes in the whole circuit).
 - The typical LSB of 22.76 mV lies above the 12 to 20 mV that the architecture planned.

@@ -30,6 +30,23 @@ The bench also prints the charge drawn from VDD in each phase of a conversion, a
 
 The first three phases held the selected cells' divider current. The last phase holds precharge, the comparator, the DAC switching and the sampling switches, which the cell does not change.
 
+## Power by block
+
+The power bench also prints the energy per conversion that each block draws, over the same eight conversions. `make all` writes a copy of the top level into build/spice (sylmac/metered.py) in which every instance takes each of its supply pins through its own 0 V source, and the power deck includes that copy, so the product netlist carries no meters. Each block's current is charged at its supply's source voltage, so the loss in the 200 ohm source impedance of VWL and VREF counts with the block that draws the current, and the blocks add up to the supplies' total. The project row power_split holds that sum within 1 % of the total. The figures below are from `signoff sim signoff/sylmac.toml power --corner tt` at commit e34fafd (extracted column, other blocks from their schematics, 75 CPU-seconds).
+
+| Block | Supply | Energy per conversion (pJ) | Share |
+|---|---|---|---|
+| Column (sixteen cells and the precharge) | VDD | 3.244 | 38 % |
+| Comparator | VDD | 3.223 | 38 % |
+| Wordline array | VDD | 1.013 | 12 % |
+| Wordline array | VWL | 0.777 | 9 % |
+| CDAC with its switch drivers, sampling switches and write driver | VDD and VREF | 0.251 | 3 % |
+| Total of the blocks | | 8.509 | |
+| Total of the supplies (analog_pj, 42.54 uW at 5 MS/s) | | 8.509 | |
+| Sequencer and its interface buffers, apart | VDDL | 1.012 | |
+
+The column and the comparator take three quarters of the energy in equal parts. The column's share is set by the selected cells' dividers and load gates (Power by phase). The comparator draws its share over five strobes per conversion. The design review (A comparator made quieter by area breaks the power row) put most of it in the reset after each strobe, which scales with the size of the input pair, so a comparator made larger for a lower offset raises the analog power almost in proportion. That finer split was not repeated here. The VDDL energy covers the sequencer in d_cosim, which draws nothing, and the 81 kit buffers around it, so it is a lower bound for the synthesized logic.
+
 ## Power by pattern
 
 Every pattern below is run on the same bench after regenerating its stimulus. The weights are written once, before the eight conversions.
@@ -58,7 +75,32 @@ With the clock stopped in idle, SYLMAC draws 1.77 uA at ff, 85 C against the spe
 
 VWL takes back 0.026 uA at ff in this bench and in the readback bench alike. Most of the VDD current comes from the load gates, which approach their hold level slowly once the last wordline has fallen, while the low-Vt loads amplify what offset is left. The bench therefore runs a conversion with every row active before the stop, so that every cell is in that tail (see the note Standby current after use). With the weights set by .ic alone and no wordline activity, the same window reads 0.36 uA, of which VDD is 0.30 uA. After sixteen writes through the synthesized logic in place of the .ic and the conversion, it reads 1.69 uA (VDD 1.63, VDDL 0.088 uA). That run is too slow for CI, and its cost is given in CI time.
 
-The synthesized sar_control has 234 kit cells, 62 of them flip-flops, and the 81 interface buffers of the d_cosim wrapper around them, 3282 transistors in all. Its VDDL current in ngspice is 0.088 uA, of which the buffers alone draw 0.008 uA (the readback bench, in its own window 1.45 to 1.93 us after its clock stop). Note that the Liberty leakage of the routed block, 2.7 uA at ff, 100 C, 1.95 V (Results of the logic guide), is far above what the kit's SPICE cells give: at ff, 100 C, 1.95 V, ngspice gives 0.19 nA for one buf_1 and 0.43 to 0.70 nA for one dfrtp_1, where the Liberty file gives 4.4 nA and 13.5 to 22.7 nA. Adding junction areas to the SPICE cells changed these by less than 3 %. The standby row is judged on the SPICE figure. With the Liberty figure in place of the VDDL current the total would be about 4.4 uA, still under the limit.
+The synthesized sar_control has 234 kit cells, 62 of them flip-flops, and the 81 interface buffers of the d_cosim wrapper around them, 3282 transistors in all. Its VDDL current in ngspice is 0.088 uA, of which the buffers alone draw 0.008 uA (the readback bench, in its own window 1.45 to 1.93 us after its clock stop). Note that the Liberty leakage of the routed block, 2.7 uA at ff, 100 C, 1.95 V (Results of the logic guide), is far above what the kit's SPICE cells give. The comparison below shows that the gap lies in the cells themselves.
+
+### Logic leakage, ngspice against the Liberty
+
+The leakage bench (benches/blocks/leakage.sp) simulates one sky130_fd_sc_hd__inv_1 and one sky130_fd_sc_hd__dfrtp_1 for every input state that the Liberty lists, each cell on its own supply source, at the Liberty's own process, supply and temperature. Each flip-flop is reset, clocked into its Q and then set to its state by 8 ns, and the supply current is averaged from 100 to 200 ns. Its post script reads the leakage_power entries of sky130_fd_sc_hd__ff_100C_1v95.lib and prints both figures and their ratio. The run was `signoff sim signoff/sylmac.toml leakage --corner ff --at vdd=1.95 --at temp=100` at commit e205241 (kit SPICE cells, 5.5 CPU-seconds).
+
+| Cell | State | ngspice (nW) | Liberty (nW) | Liberty / ngspice |
+|---|---|---|---|---|
+| inv_1 | A | 0.374 | 14.56 | 39.0 |
+| inv_1 | !A | 0.079 | 0.70 | 8.9 |
+| dfrtp_1 | !RESET_B&!CLK&!D&!Q | 1.201 | 35.33 | 29.4 |
+| dfrtp_1 | !RESET_B&!CLK&D&!Q | 1.447 | 37.91 | 26.2 |
+| dfrtp_1 | !RESET_B&CLK&!D&!Q | 1.226 | 33.66 | 27.5 |
+| dfrtp_1 | !RESET_B&CLK&D&!Q | 1.609 | 42.19 | 26.2 |
+| dfrtp_1 | RESET_B&!CLK&!D&!Q | 1.247 | 36.35 | 29.1 |
+| dfrtp_1 | RESET_B&!CLK&!D&Q | 1.637 | 34.85 | 21.3 |
+| dfrtp_1 | RESET_B&!CLK&D&!Q | 1.463 | 36.75 | 25.1 |
+| dfrtp_1 | RESET_B&!CLK&D&Q | 0.898 | 26.32 | 29.3 |
+| dfrtp_1 | RESET_B&CLK&!D&!Q | 1.288 | 35.77 | 27.8 |
+| dfrtp_1 | RESET_B&CLK&!D&Q | 1.261 | 30.70 | 24.3 |
+| dfrtp_1 | RESET_B&CLK&D&!Q | 1.671 | 44.30 | 26.5 |
+| dfrtp_1 | RESET_B&CLK&D&Q | 0.978 | 30.32 | 31.0 |
+
+The Liberty lies 21 to 31 times above ngspice for the flip-flop in every state, and 39 times above it for the inverter with its pfet off (A high) against 9 times with its nfet off. The kit's SPICE models at the Liberty's own corner therefore do not reproduce the Liberty's leakage, in any state and for either cell, and the gap is larger for the off pfet than for the off nfet. The bench cannot tell which of the two silicon follows, and this was not examined further.
+
+The standby row is judged on the ngspice figure, because the row is a transistor-level simulation of the whole IP, and only the ngspice figure comes from the same device models and corner as the analog blocks, whose leakage makes up 95 % of the standby current. The Liberty figure serves as the bound: with it in place of the simulated VDDL current the total would be about 4.4 uA, still under the limit of 5 uA.
 
 The readback bench keeps the old whole-circuit run, in which sar_control runs through d_cosim. It writes the same checkerboard, stops the clock for 2 us and then reads every row back alone. Its row (readback, project) holds the read-back errors to zero at ff. It also prints idd_ua, 1.62 uA at ff, which leaves out the logic's own leakage.
 

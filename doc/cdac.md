@@ -106,35 +106,38 @@ Every difference is read 0.1 ns before a rising edge of the comparator clock, wh
 
 ## Results
 
-The figures come from the schematic, without mismatch, with `signoff sim signoff/sylmac.toml cdac --corner tt` at commit e34fafd, which took 20 CPU-seconds. The former bench, with a 2.4/0.5 um nfet gate on each plate in place of the comparator and VREF at 0.256 V, is shown for comparison (same command at commit 2f92320). Only tt was run on the present bench.
+The figures come from the schematic, without mismatch, with `signoff sim signoff/sylmac.toml cdac --corner CORNER`, tt at commit e34fafd and the other corners at commit c4cbad5, whose bench and circuits are the same. Each corner took about 20 CPU-seconds. The former bench, with a 2.4/0.5 um nfet gate on each plate in place of the comparator and VREF at 0.256 V, is shown for comparison at tt (same command at commit 2f92320).
 
-| Figure | Present bench, tt | Former bench, tt |
-|---|---|---|
-| track_mv | -0.007 | -0.019 |
-| sampled_mv | 241.9 | 240.7 |
-| injection_mv | 1.90 | 0.72 |
-| offset_mv | 6.67 | 3.68 |
-| offset_units | 0.295 | 0.243 |
-| step3_mv (TOPP, 7.5 units) | 174.6 | 113.3 |
-| step3n_mv (TOPN, 8.5 units) | 196.7 | 128.5 |
-| msb_split_units | 0.975 | 1.004 |
-| step2_mv | 90.22 | 60.48 |
-| step1_mv | 45.51 | 30.23 |
-| step0_mv | 22.64 | 15.12 |
-| ctop_units | 18.47 | 16.93 |
-| moved_side_p3_mv, still_side_p3_mv | 182.8, -8.1 | |
-| strobe_kick_mv | -45.1 | |
-| settle_ns | 4.81 | 1.29 |
-| vref_peak_mv | 14.4 | 6.48 |
-| vref_kick_mv | 0.061 | below 0.001 |
-| write_kick_mv | 4.74 | 0.010 |
+| Figure | tt | ss | ff | sf | fs | Former bench, tt |
+|---|---|---|---|---|---|---|
+| track_mv | -0.007 | -3.00 | 0.28 | 0.12 | -0.35 | -0.019 |
+| sampled_mv | 241.9 | 238.5 | 242.6 | 242.1 | 241.5 | 240.7 |
+| injection_mv | 1.90 | -1.46 | 2.55 | 2.11 | 1.48 | 0.72 |
+| offset_mv | 6.67 | 6.86 | 6.52 | 6.73 | 6.61 | 3.68 |
+| offset_units | 0.295 | 0.299 | 0.291 | 0.297 | 0.291 | 0.243 |
+| step3_mv (TOPP, 7.5 units) | 174.6 | 176.7 | 172.0 | 174.5 | 174.9 | 113.3 |
+| step3n_mv (TOPN, 8.5 units) | 196.7 | 199.0 | 193.8 | 196.8 | 196.7 | 128.5 |
+| msb_split_units | 0.975 | 0.971 | 0.972 | 0.984 | 0.958 | 1.004 |
+| step2_mv | 90.22 | 91.48 | 88.74 | 90.18 | 90.36 | 60.48 |
+| step1_mv | 45.51 | 46.18 | 44.58 | 45.43 | 45.67 | 30.23 |
+| step0_mv | 22.64 | 22.97 | 22.37 | 22.62 | 22.70 | 15.12 |
+| ctop_units | 18.47 | 18.20 | 18.69 | 18.48 | 18.42 | 16.93 |
+| moved_side_p3_mv | 182.8 | 183.0 | 182.4 | 183.5 | 181.9 | |
+| still_side_p3_mv | -8.1 | -6.3 | -10.4 | -9.0 | -7.0 | |
+| strobe_kick_mv | -45.1 | -39.3 | -51.2 | -45.3 | -44.8 | |
+| settle_ns | 4.81 | 4.69 | 5.21 | 4.80 | 4.93 | 1.29 |
+| vref_peak_mv | 14.4 | 9.5 | 20.1 | 19.7 | 9.6 | 6.48 |
+| vref_kick_mv | 0.061 | 0.060 | 0.066 | 0.069 | 0.054 | below 0.001 |
+| write_kick_mv | 4.74 | 4.41 | 5.50 | 4.72 | 4.94 | 0.010 |
 
 C(top) is 9 % larger than the former bench gave, so at the typed VREF one unit is 22.64 mV, 0.5 % below the typed LSB of 22.76 mV. The groups of bits 2 to 0 keep their 4 : 2 : 1 ratio within 0.5 %. Every other figure moves because the comparator is not a passive load:
 
 - While it is latched, the comparator pulls the held difference by 45 mV (2 LSB). The pull is released when it resets, but the step taken across the first held strobe (step3_mv) still shows 7.71 units where the array gives 7.5, and the TOPN plate, which is not switched, falls by 8.1 mV over that step. The bit-3 split therefore adds 0.975 LSB after the sign decision instead of 1.0.
 - The residue depends on the comparator's state before the first held strobe. Without the lead strobe, the same bench gave msb_split_units 0.70, still_side_p3_mv -11.9 and offset_units 0.253 (see the note Comparator state before the first strobe).
-- A step settles in 3.1 to 4.8 ns, because the comparator's reset edge coincides with the DAC edge. The 10 ns half period leaves 5 ns of margin.
-- The write kick of 4.7 mV is taken with the comparator in reset and the plates held. The former figure of 0.010 mV had no comparator input device under the plates.
+- A step settles in 3.1 to 5.2 ns over the corners, because the comparator's reset edge coincides with the DAC edge. The 10 ns half period leaves at least 4.8 ns of margin.
+- At ss the top plates lag the lines by 3.0 mV when SAMPLE opens (track_mv), against 0.5 mV in the former bench. The bench does not separate the comparator's input capacitance from the reset of the lead strobe 10 ns earlier as the cause.
+- offset_units reads 0.29 to 0.30 where the plate gives 0.25, and 0.253 without the lead strobe, so the extra part also comes from the comparator's state.
+- The write kick of 4.4 to 5.5 mV is taken with the comparator in reset and the plates held, where the former bench gave at most 0.16 mV. The write starts 5 ns after the comparator's last reset, and the bench does not separate the write from what the comparator still moves after that reset. The sequencer never writes while a sampled difference is held.
 
 The figures below come from the former bench (nfet load, VREF at 0.256 V) and were not rerun on the present one. They are kept for the corner and crossing trends of the array and switches alone.
 

@@ -138,7 +138,7 @@ Each figure is the user time of one `signoff sim signoff/sylmac.toml BENCH --cor
 
 The meters cost nothing that these runs can show, and power_split and latency_sign are judged on figures of runs that CI makes anyway. The planted fault offset_on_wrong_plate now reruns the latency bench at ss, -40 C and 85 C (two runs of about 136 s) in place of one function run at tt (293 s). With its clean run counted as before, that saves about 5 CPU-minutes per CI run on this machine, and somewhat more under the load of CI. The two latency runs can also go side by side. The model bench keeps its CPU time but stops holding the tail of the run.
 
-With the patch of offset_on_wrong_plate applied to a copy of commit e34fafd, `signoff sim signoff/sylmac.toml latency --corner ss -j 1` gave sign_errors = 1 at -40 C and at 85 C and missed latency_sign, while conversion_time stayed met (149.87 and 149.88 ns). The same command on the clean tree gave sign_errors = 0 at both. The command was run with `-j 1` in place of `-j 2` to keep to two ngspice runs on the machine, which runs the two temperatures in turn and does not change a figure.
+With the patch of offset_on_wrong_plate applied to a copy of commit e205241, `signoff sim signoff/sylmac.toml latency --corner ss -j 1` gave sign_errors = 1 at -40 C and at 85 C and missed latency_sign, while conversion_time stayed met (149.87 and 149.88 ns). The same command on the clean tree of that commit gave sign_errors = 0 at both. The command was run with `-j 1` in place of `-j 2` to keep to two ngspice runs on the machine, which runs the two temperatures in turn and does not change a figure.
 
 Starting from the 206 CPU-minutes of commit 52772b8, these changes give an estimate of about 200 to 201 CPU-minutes for the same rows. The limit of 200 is therefore not shown to be met, and there is no room for more benches, so more must be saved before benches are added. No further saving was found in this round that keeps every row's corners, samples, patterns and rules. The candidates that remain are the costs already named above: the expansion of the kit's transistor subcircuits (15 to 18 s per whole-circuit run, about 14 CPU-minutes over the 52 whole-circuit runs and samples of a CI run), and the two extra model runs of comparator_pair_width (about 7 CPU-minutes). Neither was changed. The figure for the whole run is an estimate until CI runs these commits.
 

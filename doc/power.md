@@ -114,4 +114,4 @@ signoff sim signoff/sylmac.toml power --corner tt
 python3 -m sylmac.stimulus build/stimulus power
 ```
 
-Each run takes about 3.5 CPU-minutes.
+Each run takes about 1.3 CPU-minutes (power, tt, commit e34fafd, at a load of about 4).

@@ -115,7 +115,7 @@ Xloadn cmpn 0 0 vdd vdd loadn sky130_fd_sc_hd__buf_1
 .meas tran strobe_kick_mv param='1000*(latched-after_ofs)'
 .meas tran decision find par('v(cmpp)-v(cmpn)') at=69.9n
 
-* VREF at the end of each half period
+* VREF just before each strobe
 .meas tran vref_ofs find v(vref) at=59.9n
 .meas tran vref_p3 find v(vref) at=79.9n
 .meas tran vref_n2 find v(vref) at=99.9n

@@ -65,3 +65,17 @@ Every other code is the same, and at ss no code moved. The code of s = 0 is 0 at
 | +16 | 15 | 11 | 15 | 15 | 12 |
 
 Each run took 4.2 to 5.1 CPU-minutes on the same machine, before and after alike. The shift in the sampled difference itself was not measured, because the dotproduct deck does not save the top plates.
+
+The line sweep of the model bench shows the shift on the lines. Its path deck ties the write driver's inputs low, as after a -1 write. With `signoff sim signoff/sylmac.toml model --corner tt` at commit 2f92320 and at commit 0f91fe2 (extracted column), V(BLB) - V(BL) at 59 ns moved as follows:
+
+| s | Before (mV) | After (mV) | Change (mV) |
+|---|---|---|---|
+| -16 | -366.02 | -365.93 | +0.09 |
+| -8 | -183.88 | -183.11 | +0.77 |
+| -1 | -24.19 | -22.93 | +1.26 |
+| 0 | -1.47 | -0.05 | +1.42 |
+| +1 | 21.42 | 22.84 | +1.42 |
+| +8 | 180.96 | 183.01 | +2.05 |
+| +16 | 363.23 | 365.89 | +2.66 |
+
+At s = 0 the lines now split by 0.05 mV where they split by 1.47 mV (0.065 LSB) before. The same runs gave bitline_error_lsb 0.1112 and 0.1117, sign_margin_sigma 6.093 and 6.07, and gain_error_pct 1.027 and 1.402, so the model still follows the column.

@@ -9,8 +9,8 @@
 * Restore the analog time-step tolerance (trtol 7), which ngspice lowers to 1 whenever an XSPICE
 * device is present. This saves about a third of the iterations (CI time, Before and after).
 set xtrtol=7
-save done code0 code1 code2 code3 code4 xdut.pre_n xdut.cmp_clk xdut.cmpp xdut.cmpn
+save done code0 code1 code2 code3 code4 xdut.pre_n xdut.cmp_clk xdut.xcomparator.decp xdut.xcomparator.decn
 run
-write latency.raw done code0 code1 code2 code3 code4 xdut.pre_n xdut.cmp_clk xdut.cmpp xdut.cmpn
+write latency.raw done code0 code1 code2 code3 code4 xdut.pre_n xdut.cmp_clk xdut.xcomparator.decp xdut.xcomparator.decn
 .endc
 .end

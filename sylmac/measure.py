@@ -163,18 +163,21 @@ def vwl_droop_mv(waves, conversions):
 
 
 def unresolved_decisions(waves, vdd, prefix="xdut."):
-    """Comparator strobes whose outputs were not complementary and full swing before the latch edge."""
+    """Comparator strobes whose latch nodes were not split, exactly one high, just before the latch edge."""
     time = waves.time * 1e9
     strobes = crossings(time, vector(waves, prefix + "cmp_clk"), vdd / 2, rising=False)
     if len(strobes) == 0:
         raise MeasureError("no comparator strobe in the run")
-    positive = vector(waves, prefix + "cmpp")
-    negative = vector(waves, prefix + "cmpn")
+
+    # Read the latch nodes, not CMPP and CMPN, which hold the previous decision through a strobe
+    # that never regenerates
+    latch = [vector(waves, prefix + "xcomparator.decp"), vector(waves, prefix + "xcomparator.decn")]
     missed = 0
     for strobe in strobes:
-        at = strobe - 0.2
-        split = float(np.interp(at, time, positive)) - float(np.interp(at, time, negative))
-        missed += abs(split) < RESOLVED_SHARE * vdd
+        levels = [float(np.interp(strobe - 0.2, time, node)) for node in latch]
+        high = sum(level > RESOLVED_SHARE * vdd for level in levels)
+        low = sum(level < (1 - RESOLVED_SHARE) * vdd for level in levels)
+        missed += not (high == 1 and low == 1)
     return missed, len(strobes)
 
 

@@ -139,7 +139,7 @@ def test_latency_uses_precharge_release_to_done(tmp_path):
     positive = np.full_like(time, VDD)
     negative = np.zeros_like(time)
     path = write_raw(tmp_path / "latency.raw",
-                     ["time", "done", "xdut.pre_n", "xdut.cmp_clk", "xdut.cmpp", "xdut.cmpn"],
+                     ["time", "done", "xdut.pre_n", "xdut.cmp_clk", "xdut.xcomparator.decp", "xdut.xcomparator.decn"],
                      [time, done, pre_n, strobe, positive, negative])
     conversions = [{"start_ns": 20.0, "done_ns": 180.0}]
     figures = measure.latency_figures(rawfile.read(path), VDD, conversions)
@@ -148,12 +148,34 @@ def test_latency_uses_precharge_release_to_done(tmp_path):
     assert figures["strobes"] == 5
 
 
+def strobe_run(tmp_path, decp, decn, outputs=(VDD, 0.0)):
+    time = np.arange(0, 100, 0.05) * 1e-9
+    strobe = step(time, 40e-9) - step(time, 50e-9)
+    names = ["time", "xdut.cmp_clk", "xdut.xcomparator.decp", "xdut.xcomparator.decn", "xdut.cmpp", "xdut.cmpn"]
+    columns = [time, strobe] + [np.full_like(time, level) for level in (decp, decn, *outputs)]
+    return rawfile.read(write_raw(tmp_path / "strobe.raw", names, columns))
+
+
 def test_unresolved_decision_is_counted(tmp_path):
+    assert measure.unresolved_decisions(strobe_run(tmp_path, 0.9, 0.9), VDD) == (1, 1)
+
+
+def test_decision_is_judged_on_the_latch_nodes_not_the_held_outputs(tmp_path):
+    # Both latch nodes low is a strobe that never regenerated, while CMPP and CMPN still hold
+    # the previous decision at full swing
+    assert measure.unresolved_decisions(strobe_run(tmp_path, 0.0, 0.0), VDD) == (1, 1)
+    assert measure.unresolved_decisions(strobe_run(tmp_path, VDD, VDD), VDD) == (1, 1)
+    assert measure.unresolved_decisions(strobe_run(tmp_path, VDD, 0.0, outputs=(0.0, VDD)), VDD) == (0, 1)
+    assert measure.unresolved_decisions(strobe_run(tmp_path, 0.0, VDD), VDD) == (0, 1)
+
+
+def test_missing_latch_node_fails(tmp_path):
     time = np.arange(0, 100, 0.05) * 1e-9
     strobe = step(time, 40e-9) - step(time, 50e-9)
     path = write_raw(tmp_path / "strobe.raw", ["time", "xdut.cmp_clk", "xdut.cmpp", "xdut.cmpn"],
-                     [time, strobe, np.full_like(time, 0.9), np.full_like(time, 0.9)])
-    assert measure.unresolved_decisions(rawfile.read(path), VDD) == (1, 1)
+                     [time, strobe, np.full_like(time, VDD), np.zeros_like(time)])
+    with pytest.raises(measure.MeasureError):
+        measure.unresolved_decisions(rawfile.read(path), VDD)
 
 
 def test_power_known_answer(tmp_path):

@@ -15,6 +15,9 @@ GROUPS_P = (7.5, 4.0, 2.0, 1.0)
 GROUPS_N = (8.5, 4.0, 2.0, 1.0)
 OFFSET_UNITS = 0.25
 
+# Offset that every decision after the sign sees, from the 7.5 and 8.5 unit bit-3 groups
+LATER_OFFSET_UNITS = OFFSET_UNITS + (GROUPS_N[0] - GROUPS_P[0]) / 2
+
 # Parameter file layout: a number, a list of numbers, or a pair of lists (BL, BLB)
 NUMBER, LIST, PAIR = "number", "list", "pair"
 REQUIRED = {
@@ -25,6 +28,7 @@ REQUIRED = {
     "edge": {"held_v": LIST, "match_c": PAIR, "other_c": PAIR, "vwl_droop_v_16": NUMBER},
 }
 SPREAD = {"cell_sigma": NUMBER, "offset_sigma_v": NUMBER, "comparator_noise_v": NUMBER}
+DECISION = {"offset_mean_v": NUMBER, "offset_sigma_v": NUMBER, "history_v": NUMBER}
 
 
 class ModelError(Exception):
@@ -101,6 +105,8 @@ class Column:
         self.spread = parameters.get("spread")
         if self.spread is not None:
             check(self.spread, SPREAD, "parameters.spread")
+            if "decisions" in self.spread:
+                check(self.spread["decisions"], {"sign": DECISION, "last": DECISION}, "parameters.spread.decisions")
 
     # Line and cell
 
@@ -151,16 +157,23 @@ class Column:
         return self.sampling_gain * self.split_v(active, plus, **options) + self.sampling_offset
 
     def sign_margin_sigma(self):
-        """Distance of s = +1 and -1 from the sign threshold with one active row, over the whole offset sigma."""
-        if self.spread is None:
-            raise ModelError("no spread table for the sign margin")
-        margins = []
-        for plus, sign in ((1, 1), (0, -1)):
+        """Worst of s = +1 and -1 with one active row: (margin - |systematic|) over the random sigma."""
+        if self.spread is None or "decisions" not in self.spread:
+            raise ModelError("no comparator table of the sign and last decisions for the sign margin")
+        decisions = self.spread["decisions"]
+        figures = []
+
+        # s = -1 is lost at the sign decision, s = +1 at the last one, where code 1 needs the
+        # sampled difference above one unit less the three-quarter offset
+        for plus, sign, decision, threshold in ((0, -1, "sign", -OFFSET_UNITS), (1, 1, "last", 1 - LATER_OFFSET_UNITS)):
             sampled = self.sampled_v(1, plus)
-            sigma = np.sqrt(self.spread["offset_sigma_v"] ** 2 + self.spread["comparator_noise_v"] ** 2
+            margin = sign * (sampled - threshold * self.unit)
+            comparator = decisions[decision]
+            systematic = abs(comparator["offset_mean_v"]) + abs(comparator["history_v"])
+            sigma = np.sqrt(comparator["offset_sigma_v"] ** 2 + self.spread["comparator_noise_v"] ** 2
                             + self.ktc_v() ** 2 + (self.spread["cell_sigma"] * sampled) ** 2)
-            margins.append(sign * (sampled + OFFSET_UNITS * self.unit) / sigma)
-        return float(min(margins))
+            figures.append((margin - systematic) / sigma)
+        return float(min(figures))
 
     def ktc_v(self):
         """Differential kT/C: both lines at precharge release, both top plates when SAMPLE opens."""

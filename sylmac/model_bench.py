@@ -19,8 +19,7 @@ MEASURE_NS = 59.0
 WINDOW_NS = (30.0, 50.0)
 HELD_LEVELS = (0.05, 0.40)
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-COMPARATORS = 24
-OFFSET_SPAN = 0.08
+COMPARATORS = 30
 
 # The decks are independent, so up to four run at once with one ngspice thread each.
 # Longest first, so that the line sweep and the offsets do not end the bench alone.
@@ -198,49 +197,27 @@ def mismatch_header(folder, header):
     return path
 
 
-OFFSET_PERIOD, OFFSET_STROBES = 20e-9, 61
-
-
-def comparator_offset_deck(folder, header, netlist, vdd):
-    """Separately drawn comparators under one slow differential ramp; header draws mismatch."""
-    period, count = OFFSET_PERIOD, OFFSET_STROBES
-    stop = period * (count + 1)
-    lines = ["* Comparator offsets under mismatch", "", f".param vcm={vdd - 0.12:.4f}", "",
-             "* supply, clock and a ramp of the differential input",
-             "vdd vdd 0 {vdd}", "vclk_b clk_b 0 pulse({vdd} 0 20n 150p 150p 9.8n 20n)",
-             f"vramp ramp 0 pwl(0 {-OFFSET_SPAN / 2} {stop:.4g} {OFFSET_SPAN / 2})",
-             "einp inp 0 vol='vcm + v(ramp)/2'", "einn inn 0 vol='vcm - v(ramp)/2'", "", "* comparators"]
-    for index in range(COMPARATORS):
-        lines += [f"xclk{index} clk_b 0 0 vdd vdd clk{index} sky130_fd_sc_hd__inv_2",
-                  f"xcomparator{index} inp inn clk{index} outp{index} outn{index} vdd 0 comparator",
-                  f"cload{index} outp{index} 0 5f"]
-    lines += ["", f".tran 100p {stop:.4g}", "", ".control", "set num_threads=1", "run"]
-    for index in range(COMPARATORS):
-        lines += [f"meas tran flip{index} when v(outp{index})={vdd / 2:.3f} rise=1 td=25n",
-                  f'echo "flip_{index} = $&flip{index}"']
-    lines += [".endc", ".end"]
-    source = folder / "comparator_offset.template"
-    source.write_text("\n".join(lines) + "\n")
-    return write_deck("comparator_offset", folder, header, netlist, source=source)
-
-
-def comparator_offsets(text):
-    """Trip points of the comparators from the offset deck's log."""
-    period = OFFSET_PERIOD
-    stop = period * (OFFSET_STROBES + 1)
-
-    # Take the input at the strobe before each flip, less half a strobe step
-    slope = OFFSET_SPAN / stop
-    strobes = [20e-9 + period * np.floor((echoed(text, f"flip_{index}") - 20e-9) / period) for index in range(COMPARATORS)]
-    return [-OFFSET_SPAN / 2 + slope * (strobe - period / 2) for strobe in strobes]
+def decision_offsets(text):
+    """Offset mean and sigma and history error of the sign decision (VDD) and the last one (VDD - 0.16 V)."""
+    if echoed(text, "comparators") < COMPARATORS:
+        raise BenchError("the offset run holds fewer comparators than the model needs")
+    decisions = {}
+    for decision, level in (("sign", "vdd"), ("last", "low")):
+        decisions[decision] = {"offset_mean_v": 1e-3 * echoed(text, f"offset_{level}_mean_mv"),
+                               "offset_sigma_v": 1e-3 * echoed(text, f"offset_{level}_sigma_mv"),
+                               "history_v": 1e-3 * echoed(text, f"history_{level}_mv")}
+    return decisions
 
 
 def spread_parameters(logs):
     text, noise = logs["cell_spread"], logs["comparator_noise"]
-    offsets = comparator_offsets(logs["comparator_offset"])
-    return {"cell_sigma": echoed(text, "sigma_pct") / 100, "offset_sigma_v": float(np.std(offsets, ddof=1)),
-            "offset_mean_v": float(np.mean(offsets)), "comparator_noise_v": echoed(noise, "noise_uv_rms") * 1e-6,
-            "comparators": COMPARATORS}
+    decisions = decision_offsets(logs["comparator_offset"])
+
+    # Draw the model report's dies with the larger of the two decisions' offsets
+    worst = max(decisions.values(), key=lambda decision: decision["offset_sigma_v"])
+    return {"cell_sigma": echoed(text, "sigma_pct") / 100, "offset_sigma_v": worst["offset_sigma_v"],
+            "offset_mean_v": worst["offset_mean_v"], "comparator_noise_v": echoed(noise, "noise_uv_rms") * 1e-6,
+            "comparators": int(echoed(logs["comparator_offset"], "comparators")), "decisions": decisions}
 
 
 def block_decks(folder, header, netlist, vdd):
@@ -250,7 +227,8 @@ def block_decks(folder, header, netlist, vdd):
             "edge": edge_deck(folder, header, netlist, vdd),
             "cell_spread": write_deck("cell_spread", folder, mismatch, netlist,
                                       source=ROOT / "benches" / "blocks" / "cell_spread.sp"),
-            "comparator_offset": comparator_offset_deck(folder, mismatch, netlist, vdd),
+            "comparator_offset": write_deck("comparator_offset", folder, mismatch, netlist,
+                                            source=ROOT / "benches" / "blocks" / "comparator_offset.sp"),
             "comparator_noise": write_deck("comparator_noise", folder, header, netlist,
                                            source=ROOT / "benches" / "blocks" / "comparator_noise.sp")}
 
@@ -315,7 +293,9 @@ def main():
         print(f"sign_margin_sigma = {column.sign_margin_sigma():.3f}")
         print(f"gain_error_pct = {model_report.gain_error_pct(column):.3f}")
         print(f"cell_sigma_pct = {100 * parameters['spread']['cell_sigma']:.3f}")
-        print(f"offset_sigma_mv = {1000 * parameters['spread']['offset_sigma_v']:.3f}")
+        for decision, table in parameters["spread"]["decisions"].items():
+            for key, value in table.items():
+                print(f"{decision}_{key.removesuffix('_v')}_mv = {1000 * value:.3f}")
         print(f"ktc_uv_rms = {1e6 * column.ktc_v():.1f}")
     except (BenchError, model.ModelError) as failure:
         print(f"model bench: {failure}", file=sys.stderr)

@@ -140,3 +140,44 @@ def test_report_counts_sign_errors_of_a_large_offset():
 def test_report_needs_a_spread_table():
     with pytest.raises(model.ModelError):
         model_report.corner_report(flat(), patterns=10, seed=1)
+
+
+def decisions(sign=(0.0, 1e-3, 0.0), last=(0.0, 1e-3, 0.0)):
+    names = ("offset_mean_v", "offset_sigma_v", "history_v")
+    return {"sign": dict(zip(names, sign)), "last": dict(zip(names, last))}
+
+
+def margin_column(**tables):
+    parameters = flat()
+    parameters["temperature_k"] = 1e-9
+    parameters["spread"] = dict(spread(), decisions=decisions(**tables))
+    return model.Column(parameters)
+
+
+def test_sign_margin_takes_s_plus_one_at_the_last_threshold():
+    # With a gain of one, s = +1 lies 0.75 unit above the threshold of code 1 and s = -1
+    # 0.75 unit below the sign threshold; the sign threshold would leave s = +1 1.25 units clear
+    unit = CURRENT * WINDOW / LINE
+    plus_only = margin_column(sign=(0.0, 0.1e-3, 0.0), last=(0.0, 1e-3, 0.0))
+    minus_only = margin_column(sign=(0.0, 1e-3, 0.0), last=(0.0, 0.1e-3, 0.0))
+    assert plus_only.sign_margin_sigma() == pytest.approx(0.75 * unit / 1e-3, rel=1e-3)
+    assert minus_only.sign_margin_sigma() == pytest.approx(0.75 * unit / 1e-3, rel=1e-3)
+
+
+def test_sign_margin_subtracts_mean_and_history_of_either_sign():
+    unit = CURRENT * WINDOW / LINE
+    for mean, history in ((1e-3, 0.5e-3), (-1e-3, -0.5e-3), (0.5e-3, -1e-3)):
+        column = margin_column(sign=(0.0, 0.1e-3, 0.0), last=(mean, 1e-3, history))
+        assert column.sign_margin_sigma() == pytest.approx((0.75 * unit - 1.5e-3) / 1e-3, rel=1e-3)
+    column = margin_column(sign=(2e-3, 1e-3, 1e-3), last=(0.0, 0.1e-3, 0.0))
+    assert column.sign_margin_sigma() == pytest.approx((0.75 * unit - 3e-3) / 1e-3, rel=1e-3)
+
+
+def test_sign_margin_needs_the_decision_table():
+    parameters = flat()
+    parameters["spread"] = spread()
+    with pytest.raises(model.ModelError):
+        model.Column(parameters).sign_margin_sigma()
+    parameters["spread"]["decisions"] = {"sign": decisions()["sign"]}
+    with pytest.raises(model.ModelError):
+        model.Column(parameters)

@@ -2,6 +2,7 @@
 
 .param vcm={vdd-0.12}
 .param drop=0.3
+.param tail_hold=0.45
 
 vdd vdd 0 {vdd}
 
@@ -20,16 +21,15 @@ xload_n outn 0 0 vdd vdd load_n sky130_fd_sc_hd__buf_1
 cwire_p outp 0 5f
 cwire_n outn 0 5f
 
-* evaluating pair, frozen where integration starts
-* CLK is high, both latch nodes sit at VDD and the X nodes are held
-* 0.3 V (drop) below it, so the held sources carry the pair drain currents.
+* evaluating pair, frozen halfway through integration
+* CLK is high, the tail capacitor is held at about half of its final charge and
+* the X nodes 0.3 V (drop) below VDD, so the held sources carry the pair drain currents.
 vclk_on clk_on 0 {vdd}
 rclk_on clk_on clk_hold 1k
 vnoise_p np 0 dc {vcm} ac 1
 vnoise_n nn 0 dc {vcm}
 xhold np nn clk_hold hold_p hold_n vdd 0 comparator
-vdecp xhold.decp_n 0 {vdd}
-vdecn xhold.decn_n 0 {vdd}
+vtail xhold.tail 0 {tail_hold}
 vxp xhold.xp 0 {vdd-drop}
 vxn xhold.xn 0 {vdd-drop}
 
@@ -38,15 +38,15 @@ hsense_p sense mid vxp 1k
 hsense_n mid 0 vxn -1k
 
 .control
-save v(clk) v(xstrobe.decp_n) v(xstrobe.decn_n) v(vdd)
+save v(clk) v(xstrobe.xp) v(xstrobe.xn) v(vdd)
 tran 5p 8n
 
-* integration time, from CLK rising to the latch nodes falling by one pfet threshold
+* integration time, from CLK rising to XP falling by the latch input threshold
 let supply = v(vdd)[0]
 let half = supply/2
 let knee = supply - 0.4
 meas tran clk_rise when v(clk)=$&half rise=1
-meas tran knee_fall when v(xstrobe.decp_n)=$&knee fall=1
+meas tran knee_fall when v(xstrobe.xp)=$&knee fall=1
 let integration = knee_fall - clk_rise
 set integration = "$&integration"
 

@@ -25,7 +25,7 @@ xcolumn BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 
 xwrite BL BLB 0 0 VDD 0 write_driver
 xsample BL BLB TOPP TOPN SAMPLE VDD 0 sample_switch
 xdac TOPP TOPN 0 0 DACP2 0 0 0 0 0 0 VREF VDD 0 cdac
-xcomparator TOPP TOPN 0 CMPP CMPN VDD 0 comparator
+xcomparator TOPP TOPN CMP_CLK CMPP CMPN VDD 0 comparator
 xwires BL BLB TOPP TOPN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 CMPP CMPN 0 wire_loads
 .ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
 .ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
@@ -48,6 +48,7 @@ xwires BL BLB TOPP TOPN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 W
 xbuf_pre PRE_N_IN 0 0 VDDL VDDL PRE_N sky130_fd_sc_hd__buf_4
 xbuf_sample SAMPLE_IN 0 0 VDDL VDDL SAMPLE sky130_fd_sc_hd__buf_4
 xbuf_dac DACP2_IN 0 0 VDDL VDDL DACP2 sky130_fd_sc_hd__buf_2
+xbuf_cmp CMP_CLK_IN 0 0 VDDL VDDL CMP_CLK sky130_fd_sc_hd__buf_2
 xbuf_rwl0 RWL_EN_IN0 0 0 VDDL VDDL RWL_EN0 sky130_fd_sc_hd__buf_4
 vrwl0 RWL_EN_IN0 0 pulse(0 {vdd*(rows>0)} 20n 150p 150p 30n 1)
 xbuf_rwl1 RWL_EN_IN1 0 0 VDDL VDDL RWL_EN1 sky130_fd_sc_hd__buf_4
@@ -85,13 +86,17 @@ vrwl15 RWL_EN_IN15 0 pulse(0 {vdd*(rows>15)} 20n 150p 150p 30n 1)
 vpre PRE_N_IN 0 pwl(0 0 30n 0 30.15n {vdd})
 vsample SAMPLE_IN 0 pwl(0 {vdd} 60n {vdd} 60.15n 0)
 
-* the 4-unit group on TOPP moves at 72 ns, for the DAC unit step (bit 3 is split unequally)
-vdac DACP2_IN 0 pwl(0 0 72n 0 72.15n {vdd})
+* strobe the comparator in the high halves of C3 and C4, as a conversion does
+* The top plates carry the comparator's gates, whose charge follows the strobes.
+vcmp CMP_CLK_IN 0 pulse(0 {vdd} 80n 150p 150p 9.85n 20n 2)
+
+* the 4-unit group on TOPP moves at the C3 falling edge, for the DAC unit step (bit 3 is split unequally)
+vdac DACP2_IN 0 pwl(0 0 90n 0 90.15n {vdd})
 
 * typed LSB as a node, for the check against the shared levels
 vtyped TYPED_LSB 0 {lsb}
 
-.tran 200p 82n 0 50p
+.tran 200p 100n 0 50p
 .save v(TOPP) v(TOPN) v(BL) v(BLB) v(VREF_SRC) v(TYPED_LSB)
 
 .control
@@ -107,8 +112,8 @@ foreach k 0 1 8 16
   reset
   run
   let split = v(TOPP) - v(TOPN)
-  meas tran diff find split at=69n
-  meas tran moved find split at=81n
+  meas tran diff find split at=79.7n
+  meas tran moved find split at=99.7n
   let unit_now = (diff - moved)/4*1000
   set unit_mv = "$&unit_now"
   meas tran vref_used find v(VREF_SRC) at=1n

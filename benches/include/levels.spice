@@ -7,7 +7,7 @@
 .param vref=0.418
 
 * typical-corner differential step per count, in volts
-.param lsb=0.02276
+.param lsb=0.02235
 
 * source impedance of VWL and VREF that the datasheet assumes
 .param rref=200

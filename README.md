@@ -2,7 +2,7 @@
 
 SYLMAC is a signed binary dot-product column for the SKY130 process. It stores sixteen weights w(i) = +1 or -1 in voltage-divider-bias current-source 10T cells, takes sixteen binary inputs X(i) and returns the dot product s = sum of w(i) X(i) as a 5-bit two's-complement code 150 ns after evaluation starts, on a 50 MHz clock and a 1.62 to 1.98 V supply that it may share with noisy column logic. It is meant for the feature layer of an image sensor, next to the pixel columns.
 
-The active inputs raise their wordlines together for one clock period. Every matching cell discharges BL and every opposed cell discharges BLB by one count (about 23 mV at typical), so the bitline difference carries s and common-mode movement cancels. The pair is sampled onto a differential capacitor DAC and converted by a StrongARM comparator under a synchronous SAR sequencer.
+The active inputs raise their wordlines together for one clock period. Every matching cell discharges BL and every opposed cell discharges BLB by one count (about 23 mV at typical), so the bitline difference carries s and common-mode movement cancels. The pair is sampled onto a differential capacitor DAC and converted by a double-tail comparator under a synchronous SAR sequencer.
 
 ```
  X[15:0] START WE WADDR[3:0] WDIN CLK RST_N            CODE[4:0] DONE READY
@@ -54,7 +54,7 @@ SYLMAC has no feedback amplifier and no self-biased block, so no stability or st
 
 Other figures from the same CI run: the typical LSB is 22.76 mV and VREF 0.418 V (lsb, tt, extracted column), the sixteen-row wordline rise is 1.8 ns at fs (access, extracted column), and VWL droops by 0.05 to 0.19 mV at the start of evaluation (dotproduct, all five corners, extracted column). The code gain against s runs from about 0.69 (ss) to 1.5 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. At sf, s = 0 reads 1.
 
-Block figures from benches that CI does not run, run at commit f931208 (whose circuits are those of the CI run) on the schematics: the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners (`make cell-current`), with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_spread, tt). The comparator decides within 3.7 ns at every corner for a 1.5 mV input (comparator, each corner), with an offset sigma of 2.5 to 3.4 mV over 30 samples at tt (comparator, tt, 30 samples) and an estimated noise of 0.2 mV rms (comparator_noise, tt). Every block also works at the crossings of the specification's ranges (Crossings, schematic).
+Block figures from benches that CI does not run, run at commit f931208 (whose circuits are those of the CI run) on the schematics: the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners (`make cell-current`), with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_spread, tt). The double-tail comparator of commit eeaaaf3, on its schematic, decides a 1.5 mV input within 3.7 to 8.4 ns over the corners (comparator, each corner, slowest at fs with a 1.25 V common mode), with an offset sigma of 1.6 to 3.6 mV and a history error within 0.34 mV over 30 comparators in each of two samples at tt, ss and fs (comparator_offset), 1.66 to 1.68 pJ per conversion at tt, and an estimated noise of 0.19 to 0.31 mV rms (comparator_noise). The CI figures above were made with the StrongARM comparator before it. Every block also works at the crossings of the specification's ranges (Crossings, schematic).
 
 The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
 

@@ -110,3 +110,17 @@ Together the two benches take about 6.4 CPU-minutes, where the old standby deck 
 ## Model bench
 
 The model bench runs at tt and ss in CI (rows model_agreement and model_sign_margin). One run writes and simulates seven short decks in sequence: the cell's read current, the line capacitance, the held-line edge charge, the cell spread, the comparator offsets, the comparator noise and the 33-value line sweep. At tt, on the extracted column, `signoff sim signoff/sylmac.toml model --corner tt` took 3.1 CPU-minutes (user time of the command at a load of about 2), of which the line sweep took about 1.5 and the comparator offsets about 1. The planted fault comparator_pair_width runs the same bench at tt and ss once more on its patched copy, so the model adds about 13 CPU-minutes to the whole run.
+
+## Comparator offset bench
+
+The comparator_offset deck holds 30 comparators with their input capacitors, bottom-plate switches and clock inverters, and runs 24 transients of 31 ns (two common modes, two history signs, six search steps) after one of 42 ns for the charge. Each figure below is the user time of `signoff sim signoff/sylmac.toml comparator_offset --corner CORNER --samples 2 -j 2` under /usr/bin/time, at commit eeaaaf3, with one other ngspice job sharing the machine. `signoff sim` refuses `--samples 1`, so each command runs two samples of 30 comparators.
+
+| Corner | CPU-min, two samples | CPU-min per sample |
+|---|---|---|
+| tt | 14.6 | 7.3 |
+| ss | 14.2 | 7.1 |
+| fs | 14.2 | 7.1 |
+
+The first deck held 32 comparators whose bottom plates were switched by dac_switch cells, searched in 7 steps, and took 11.7 CPU-minutes per sample at tt. Two kit nfets per bottom plate, 30 comparators and 6 steps brought it to the figures above.
+
+The dotproduct bench at tt took 4.5 CPU-minutes and sign_mismatch took 8.9 (fs) and 9.2 (ss) CPU-minutes for 30 samples with `-j 1` with the new comparator, and the model bench at tt took 3.6 CPU-minutes, in each case with one other ngspice job running.

@@ -2,7 +2,7 @@
 
 SYLMAC is a signed binary dot-product column for SKY130. It stores sixteen weights w(i) = +1 or -1 in voltage-divider-bias current-source 10T cells, takes sixteen binary inputs X(i) and returns the dot product s = sum of w(i) X(i), from -16 to +16, as a 5-bit two's-complement code. A conversion takes ten cycles of a 50 MHz clock, so you can run 5 M conversions per second. The column runs from the same 1.62 to 1.98 V supply as the image sensor's column logic, and the differential bitline pair rejects the common-mode disturbance that this logic puts on the supply.
 
-The active inputs raise their wordlines together for one clock period. Each cell whose weight is +1 discharges BL by one count and each cell whose weight is -1 discharges BLB, so the difference V(BLB) - V(BL) carries s. The pair is sampled onto a differential capacitor DAC and converted by a StrongARM comparator under the SAR sequencer sar_control. Two reference inputs set the scale: VWL is the wordline level during a conversion and so sets the cell current, and VREF sets the DAC step.
+The active inputs raise their wordlines together for one clock period. Each cell whose weight is +1 discharges BL by one count and each cell whose weight is -1 discharges BLB, so the difference V(BLB) - V(BL) carries s. The pair is sampled onto a differential capacitor DAC and converted by a double-tail comparator under the SAR sequencer sar_control. Two reference inputs set the scale: VWL is the wordline level during a conversion and so sets the cell current, and VREF sets the DAC step.
 
 ## Using SYLMAC
 

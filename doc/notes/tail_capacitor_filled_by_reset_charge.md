@@ -10,4 +10,4 @@ Two charges reach the tail capacitor before the drains discharge. COMMON is rese
 
 ## Fix
 
-The tail capacitor is 8.5 x 8.5 um (about 150 fF) and the tail switch is 1/0.15. The drains then fall by 0.79 to 1.0 V at every corner and common mode down to 1.34 V, and by 0.89 V at ss with a 1.2 V common mode. The larger capacitor costs charge (see the comparator write-up, energy).
+The tail capacitor is 8.5 x 8.5 um (about 150 fF) and the tail switch is 1/0.15. The drains then fall by 0.82 to 1.01 V at every corner at the VDD and VDD - 0.16 V common modes, by 0.89 V at ss with a 1.2 V common mode and by 0.72 V at fs with 1.25 V. At fs the first stage still fails below about 1.2 V. The larger capacitor costs charge (see the comparator write-up, Energy).

@@ -147,9 +147,11 @@ The pair's gates (30 um2 each) are part of C(top). With the comparator strobed a
 | `signoff sim signoff/sylmac.toml dotproduct --corner tt` (extracted column, schematic blocks) | code_error 1, sign 0, monotonic 0. Codes: -16 reads -15, -4 reads -3, -2 reads -1, 0 reads -1, and +5, +6, +7, +9, +10, +11, +13 and +14 read one high. 270 s. |
 | `signoff sim signoff/sylmac.toml sign_mismatch --corner fs --samples 30 -j 1` | 3 of 30 samples read s = -1 as 0 (samples 9, 20 and 30, with 10.4, 10.2 and 10.6 mV at the sign decision). Smallest input 9.20 to 10.31 mV, s = +1 9.20 to 12.62 mV, s = -1 9.63 to 10.87 mV. 534 s. |
 | `signoff sim signoff/sylmac.toml sign_mismatch --corner ss --samples 30 -j 1` | 1 of 30 samples (18) reads s = -1 as 0, with 8.48 mV at the sign decision. Smallest input 8.39 to 9.15 mV, s = +1 8.39 to 9.15 mV, s = -1 8.39 to 9.52 mV. 555 s. |
+| `signoff sim signoff/sylmac.toml dotproduct --corner fs` | sign 0, monotonic 0. Codes follow a gain of about 0.75 (s = +16 reads 12, s = -16 reads -12), as expected at fs, and s = 0 reads 0. 282 s. |
+| `signoff sim signoff/sylmac.toml latency --corner ss -j 1` | conversion_time 149.87 ns at -40 C and 149.88 ns at 85 C, every decision resolved before it was latched. 139 s. |
 | `signoff sim signoff/sylmac.toml model --corner tt` | offset_sigma_mv 1.89 (the model's own ramp deck, 24 comparators at VDD - 0.12 V with ideal sources), sign_margin_sigma 9.05, model_agreement 0.119 LSB. 213 s. |
 
-The first three ran before the typed LSB was changed, which none of their figures uses. The codes off by one and the sign errors at fs come from an error that only the whole circuit shows. At the start of each strobe the pair's channel forms within about 0.3 ns and draws charge from both top plates, and because the DAC holds the two sides' bottom plates on VREF and VSS in different proportions, the plates don't move alike. The difference jumps by up to 18 mV and recovers within about a nanosecond, while the first stage integrates. In the sweep at tt, s = 0 was decided as negative with +6.8 mV on the plates, and the last decision of s = +12 as positive with -6.5 mV (see the note Offset in the conversion from the kick at the start of a strobe). The offset run's bottom plates are switched alike, so it doesn't show this error.
+The dotproduct run at tt and the sign_mismatch runs were made before the typed LSB was changed, which none of their figures uses; the others ran after it (commit 7e1ad6f). The codes off by one and the sign errors at fs come from an error that only the whole circuit shows. At the start of each strobe the pair's channel forms within about 0.3 ns and draws charge from both top plates, and because the DAC holds the two sides' bottom plates on VREF and VSS in different proportions, the plates don't move alike. The difference jumps by up to 18 mV and recovers within about a nanosecond, while the first stage integrates. In the sweep at tt, s = 0 was decided as negative with +6.8 mV on the plates, and the last decision of s = +12 as positive with -6.5 mV (see the note Offset in the conversion from the kick at the start of a strobe). The offset run's bottom plates are switched alike, so it doesn't show this error.
 
 ## Planted fault
 

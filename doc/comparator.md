@@ -155,4 +155,4 @@ The dotproduct run at tt and the sign_mismatch runs were made before the typed L
 
 ## Planted fault
 
-The fault comparator_pair_width drops a zero from the pair's width in the schematic (MN1 and MN2 become 2/1.5 with four fingers). On a copy of the tree at commit eeaaaf3 with the patch applied and `make netlists` run, `signoff sim signoff/sylmac.toml model --corner tt` gave an offset_sigma_mv of 10.73 and a sign_margin_sigma of 1.76, so model_sign_margin (at least 3) fails. The clean tree gave 1.89 and 9.05 in the same run conditions. The fault's other corner (ss) was not run.
+The fault comparator_pair_width drops a zero from the pair's width in the schematic (MN1 and MN2 become 2/1.5 with four fingers). On a copy of the tree at commit 7e1ad6f with the patch applied and `make netlists` run, `signoff sim signoff/sylmac.toml model --corner tt` gave an offset_sigma_mv of 10.73 and a sign_margin_sigma of 1.76, so model_sign_margin (at least 3) fails. The clean tree gave 1.89 and 9.05 in the same run conditions. The fault's other corner (ss) was not run.

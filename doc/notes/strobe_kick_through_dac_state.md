@@ -10,4 +10,4 @@ When CLK rises, MN3 connects COMMON to the empty tail capacitor, COMMON dives, a
 
 ## Fix
 
-None yet. The kick must be made slower than the DAC's bottom-plate settling or smaller, and the offset run should switch its bottom plates as unequally as the DAC does, so that it shows the error. A weaker tail switch alone does not remove it: with MN3 at 0.42/0.3 (an uncommitted trial on top of commit 7e1ad6f) the same sweep again gave code_error 1, with s = 0 still read as -1 and thirteen other codes one off, and that switch also fails at ss with a 1.2 V common mode. The same trial read s = -1 as 0 in 2 of 30 samples of sign_mismatch at fs. It may also add to the sign errors under mismatch at fs, which were not examined this way.
+None yet. The kick must be made slower than the DAC's bottom-plate settling or smaller, and the offset run should switch its bottom plates as unequally as the DAC does, so that it shows the error. A weaker tail switch alone does not remove it: with MN3 at 0.42/0.3 (an uncommitted trial on top of commit 7e1ad6f) the same sweep again gave code_error 1, with s = 0 still read as -1 and thirteen other codes one off, and that switch also fails at ss with a 1.2 V common mode. The same trial read s = +1 as 0 in sample 5 and s = -1 as 0 in sample 6 of 30 in sign_mismatch at fs. It may also add to the sign errors under mismatch at fs, which were not examined this way.

@@ -146,3 +146,18 @@ With the patch of offset_on_wrong_plate applied to a copy of commit e205241, `si
 
 Starting from the 206 CPU-minutes of commit 52772b8, these changes give an estimate of about 200 to 201 CPU-minutes for the same rows. The limit of 200 is therefore not shown to be met, and there is no room for more benches, so more must be saved before benches are added. No further saving was found in this round that keeps every row's corners, samples, patterns and rules. The candidates that remain are the costs already named above: the expansion of the kit's transistor subcircuits (15 to 18 s per whole-circuit run, about 14 CPU-minutes over the 52 whole-circuit runs and samples of a CI run), and the two extra model runs of comparator_pair_width (about 7 CPU-minutes). Neither was changed. The figure for the whole run is an estimate until CI runs these commits.
 
+## Comparator offset bench
+
+The figures of this section were taken with the double-tail comparator of the attempts (Comparator, Attempts), which was not kept, and with the first version of the deck (search over 12 mV in six steps).
+
+The comparator_offset deck holds 30 comparators with their input capacitors, bottom-plate switches and clock inverters, and runs 24 transients of 31 ns (two common modes, two history signs, six search steps) after one of 42 ns for the charge. Each figure below is the user time of `signoff sim signoff/sylmac.toml comparator_offset --corner CORNER --samples 2 -j 2` under /usr/bin/time, at commit eeaaaf3, with one other ngspice job sharing the machine. `signoff sim` refuses `--samples 1`, so each command runs two samples of 30 comparators.
+
+| Corner | CPU-min, two samples | CPU-min per sample |
+|---|---|---|
+| tt | 14.6 | 7.3 |
+| ss | 14.2 | 7.1 |
+| fs | 14.2 | 7.1 |
+
+The first deck held 32 comparators whose bottom plates were switched by dac_switch cells, searched in 7 steps, and took 11.7 CPU-minutes per sample at tt. Two kit nfets per bottom plate, 30 comparators and 6 steps brought it to the figures above.
+
+The dotproduct bench at tt took 4.5 CPU-minutes and sign_mismatch took 8.9 (fs) and 9.2 (ss) CPU-minutes for 30 samples with `-j 1` with the new comparator, and the model bench at tt took 3.6 CPU-minutes, in each case with one other ngspice job running.

@@ -9,6 +9,9 @@
 
 .param rows=16
 
+* 0: the 4-unit group on TOPP moves, 1: the one on TOPN
+.param side=0
+
 * supplies and references
 vdd VDD 0 {vdd}
 vddl VDDL 0 {vdd}
@@ -24,7 +27,7 @@ xwordlines RWL_EN0 RWL_EN1 RWL_EN2 RWL_EN3 RWL_EN4 RWL_EN5 RWL_EN6 RWL_EN7 RWL_E
 xcolumn BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N VDD 0 column
 xwrite BL BLB 0 0 VDD 0 write_driver
 xsample BL BLB TOPP TOPN SAMPLE VDD 0 sample_switch
-xdac TOPP TOPN 0 0 DACP2 0 0 0 0 0 0 VREF VDD 0 cdac
+xdac TOPP TOPN 0 0 DACP2 0 0 0 DACN2 0 0 VREF VDD 0 cdac
 xcomparator TOPP TOPN CMP_CLK CMPP CMPN VDD 0 comparator
 xwires BL BLB TOPP TOPN CMPP CMPN 0 wire_loads
 .ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
@@ -48,6 +51,7 @@ xwires BL BLB TOPP TOPN CMPP CMPN 0 wire_loads
 xbuf_pre PRE_N_IN 0 0 VDDL VDDL PRE_N sky130_fd_sc_hd__buf_4
 xbuf_sample SAMPLE_IN 0 0 VDDL VDDL SAMPLE sky130_fd_sc_hd__buf_4
 xbuf_dac DACP2_IN 0 0 VDDL VDDL DACP2 sky130_fd_sc_hd__buf_2
+xbuf_dacn DACN2_IN 0 0 VDDL VDDL DACN2 sky130_fd_sc_hd__buf_2
 xbuf_cmp CMP_CLK_IN 0 0 VDDL VDDL CMP_CLK sky130_fd_sc_hd__buf_2
 xbuf_rwl0 RWL_EN_IN0 0 0 VDDL VDDL RWL_EN0 sky130_fd_sc_hd__buf_4
 vrwl0 RWL_EN_IN0 0 pulse(0 {vdd*(rows>0)} 20n 150p 150p 30n 1)
@@ -91,7 +95,8 @@ vsample SAMPLE_IN 0 pwl(0 {vdd} 60n {vdd} 60.15n 0)
 vcmp CMP_CLK_IN 0 pulse(0 {vdd} 80n 150p 150p 9.85n 20n 2)
 
 * the 4-unit group on TOPP moves at the C3 falling edge, for the DAC unit step (bit 3 is split unequally)
-vdac DACP2_IN 0 pwl(0 0 90n 0 90.15n {vdd})
+vdac DACP2_IN 0 pwl(0 0 90n 0 90.15n {vdd*(side==0)})
+vdacn DACN2_IN 0 pwl(0 0 90n 0 90.15n {vdd*(side==1)})
 
 * typed LSB as a node, for the check against the shared levels
 vtyped TYPED_LSB 0 {lsb}
@@ -101,6 +106,8 @@ vtyped TYPED_LSB 0 {lsb}
 
 .control
 let steps = vector(4)
+let units = vector(4)
+let unit_n = vector(2)
 let counts = vector(4)
 let counts[0] = 0
 let counts[1] = 1
@@ -114,8 +121,7 @@ foreach k 0 1 8 16
   let split = v(TOPP) - v(TOPN)
   meas tran diff find split at=79.7n
   meas tran moved find split at=99.7n
-  let unit_now = (diff - moved)/4*1000
-  set unit_mv = "$&unit_now"
+  let units[index] = (diff - moved)/4*1000
   meas tran vref_used find v(VREF_SRC) at=1n
   set vref_used = "$&vref_used"
   meas tran typed find v(TYPED_LSB) at=1n
@@ -126,10 +132,27 @@ foreach k 0 1 8 16
   let index = index + 1
   destroy all
 end
+
+* step of the TOPN group with no active row, which moves the difference the other way
+alterparam rows=0
+alterparam side=1
+reset
+run
+let split = v(TOPP) - v(TOPN)
+meas tran diff find split at=79.7n
+meas tran moved find split at=99.7n
+let unit_n[0] = (moved - diff)/4*1000
+destroy all
+
 let lsb_mv = (steps[3] - steps[0])/16*1000
 let offset_mv = steps[0]*1000
 let first_mv = (steps[1] - steps[0])*1000
-let dac_unit = $unit_mv
+* Take the DAC step as the mean of the TOPP and TOPN groups in runs with no active row, whose strobe
+* sees almost no input. After the full-scale strobe the StrongARM leaves a residue on the plates, a
+* history error that the comparator's offset run judges, so that step is printed apart.
+let dac_unit_p = units[0]
+let dac_unit = (dac_unit_p + unit_n[0])/2
+let dac_unit_full = units[3]
 let vref_match = $vref_used*lsb_mv/dac_unit
 let typed_error_pct = (lsb_mv/($typed_mv*1000) - 1)*100
 let dac_error_pct = (dac_unit/lsb_mv - 1)*100
@@ -140,6 +163,10 @@ echo "first_count_mv = $&first_mv"
 echo "mid_error_lsb = $&nonlinearity_lsb"
 echo "line_low_v = $line_low"
 echo "dac_unit_mv = $&dac_unit"
+echo "dac_unit_p_mv = $&dac_unit_p"
+let dac_unit_n = unit_n[0]
+echo "dac_unit_n_mv = $&dac_unit_n"
+echo "dac_unit_after_full_scale_mv = $&dac_unit_full"
 echo "vref_for_lsb_v = $&vref_match"
 echo "typed_error_pct = $&typed_error_pct"
 echo "dac_error_pct = $&dac_error_pct"

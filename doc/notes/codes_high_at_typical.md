@@ -14,4 +14,4 @@ The extra code comes from the comparator. After the sign decision the 7.5-unit g
 
 ## Fix
 
-None yet. The code-error row holds with one code to spare. The fix belongs in the comparator: its offset at the lower common mode of the later decisions, with the top plates as its source, must be measured in its block bench and brought down (the double-tail comparator that the sign under mismatch also needs). Lowering the later offset from 0.75 to 0.625 unit would only move the tie.
+The gain came mostly from the DAC step that a strobed comparator leaves, not from a static offset. The lsb bench now strobes the comparator as a conversion does and gives a DAC unit 7 % below the old one, so VREF was typed anew as 0.448 V (see the note DAC step after a comparator strobe). With it, s = +7 to +14 read exactly at tt, and s = -16 to -5 read one high, because the StrongARM's history differs after a negative sign decision. The code-error row holds with one code to spare. The double-tail comparators tried as its successor (Comparator, Attempts) had no such history but read s = 0 as -1 from the kick at the start of each strobe, so the StrongARM stays.

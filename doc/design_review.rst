@@ -168,3 +168,78 @@ The first circuit was reviewed as netlists, benches and waveforms, and the plan 
      - Serious
      - The standby bench runs the synthesized sar_control as kit cells, which `make all` builds once from the flow's synth stage. Its weights are set by initial conditions and one conversion, then the clock stops. The read-back of every weight after a clock stop stays in the readback bench on d_cosim.
      - standby_current at ff, and the project row readback. Both benches' CPU time is in CI time.
+
+Review of the drawn column, the model and the plan for the analog core
+----------------------------------------------------------------------
+
+The landing with the drawn column and the model was read as netlists, benches, run logs and documents, and the plan for drawing the rest of the analog core was worked through with concrete cases. Results come from the circuit with the column and the wordline array extracted and the other blocks as schematics, run with `signoff sim signoff/sylmac.toml BENCH --corner CORNER` (or `signoff/column.toml`), unless a result names another run. The CI run recorded in the README repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R22
+     - The column's analog configuration listed undrawn cells, because its disturb deck was the whole-circuit deck, and such a row fails by the rules of the analog kind. The pending row blamed signoff for it.
+     - Serious
+     - signoff/column.toml lists only drawn cells (column, bitcell10t, precharge, wl_driver and wl_array). Its disturb deck drives the extracted column from the extracted wordline array through the conversion's own sequence, with PRE_N and the enables from kit buffers and each line loaded by the held top plate through a transmission gate. Two project rows fail a wordline below 0.99 VWL at the start of evaluation and a line below VWL. The 'tool:' row is gone.
+     - column_disturb, column_wordline_start and column_line_low at ss and ff, 30 samples each: 0 flips, lowest wordline 0.99896 VWL (ss) and 0.99944 VWL (ff), lowest line 469 mV (ss) and 679 mV (ff) above VWL. `signoff run signoff/column.toml` ends in SIGNOFF PASS (commit c5eacc7).
+   * - R23
+     - The comparator's offset was measured only at tt, with ideal sources, and its floating tail carried a history from one strobe to the next. The lsb bench that sets VREF kept the comparator in reset.
+     - Serious
+     - An offset run of 30 comparators, each on its own capacitor pair switched by kit transistors, finds every trip point at VDD and at VDD - 0.16 V after a strobe of +160 mV and of -160 mV. The model bench runs it at every corner that it runs. The lsb bench strobes the comparator in C3 and C4 and takes the DAC unit of both halves after a strobe, which gave a DAC unit 7 % below the old one, so VREF is now 0.448 V. Three double-tail comparators were tried as the successor and not kept (Comparator, Attempts).
+     - Model bench, offset of the StrongARM at VDD (sign decision): sigma 3.58, 4.08 and 3.72 mV at tt, ss and fs; at VDD - 0.16 V: 2.49, 2.32 and 2.25 mV; mean and history error together 0.83 to 0.98 mV. dotproduct at tt: every positive code exact, s = -16 to -5 one high (code_error 1). sign_mismatch at fs and ss, 30 samples each: 0 sign errors.
+   * - R24
+     - The latency check read CMPP and CMPN, which hold the previous decision, so a strobe that never regenerated counted as resolved.
+     - Serious
+     - Each strobe is judged on DECP and DECN, probed as xdut.xcomparator.decp and decn, which must be exactly one high and one low 0.2 ns before the latch edge. The planted fault comparator_tail_starved draws the comparator's tail ten times too long.
+     - conversion_time at ss, -40 C and 85 C: every decision resolved, 149.9 ns. With the fault, 1 of 35 decisions is unresolved at ss, 85 C, and the row fails. Measurement tests: both latch nodes low, both high, and a missing latch node.
+   * - R25
+     - The cdac bench loaded the top plates with small nfets at VREF = 0.256 V, so its C(top) was about 8 % light.
+     - Minor
+     - The cdac bench is loaded by the comparator itself, clocked through a kit buffer as in a conversion, at the typed levels.
+     - cdac at tt (commit e34fafd, VREF 0.418 V): DAC unit 22.64 mV, C(top) 18.47 units, bit-3 split 0.975 units, offset 0.295 units, settling 3.1 to 5.2 ns over the corners.
+   * - R26
+     - After a write the write driver left one data device on one line only, which shifted s = 0 towards code 1.
+     - Minor
+     - The enable devices sit next to the lines and the data devices at the supplies, so both lines see the same off device.
+     - dotproduct at every corner (commit 0f91fe2): s = 0 reads 0 at every corner, where it read 1 at sf before. sign_mismatch, which had one failing sample of 16 at fs and ss, now holds 30 of 30 at both.
+   * - R27
+     - The standby row rests on ngspice's leakage of the kit cells, which is about 25 times below their Liberty figure.
+     - Minor
+     - A leakage bench simulates inv_1 and dfrtp_1 at the Liberty's own corner (ff, 1.95 V, 100 C) in every input state. The datasheet states that the standby row rests on the kit's SPICE models, and gives the Liberty bound.
+     - leakage (commit e205241): the Liberty lies 9 to 39 times above ngspice for inv_1 and 21 to 31 times for dfrtp_1. With the Liberty figures the standby current would be about 4.4 uA, under the 5 uA limit.
+   * - R28
+     - A margin of 5 to 8 mV against a comparator of 1.5 mV sigma, 1 mV mean and 1 mV history is only 3.7 sigma.
+     - Serious
+     - The project row model_sign_margin holds margin - |mean| - |history| at least 5 times the random sigma at ss and fs. The model takes s = +1 against the threshold of code 1 (it had taken the sign threshold, half a unit too far), and the comparator's figures at each decision's common mode from the offset run.
+     - Not met. model_sign_margin: 2.29 sigma at ss and 2.70 at fs with the StrongARM, pending with three recorded attempts. sign_mismatch with 30 samples holds at both corners on the transistors.
+   * - R29
+     - The column's own row, driven by kit inverters on a VWL rail, would hardly move the lines.
+     - Serious
+     - The wordline array is drawn (layout/wl_array.tcl) and drives the column in its row, and the deck fails a wordline below 0.99 VWL at the start of evaluation.
+     - column_wordline_start at ss and ff (R22). The array is clean in KLayout and Magic and matches in LVS.
+   * - R30
+     - Circuit faults on a drawn block act only on its schematic, which the benches no longer simulate.
+     - Serious
+     - rail_well_on_vwlr makes the same slip in spice/wl_array.spice and in layout/wl_array.tcl and rebuilds both. The comparator and the CDAC are not drawn yet, so their faults still patch their schematics.
+     - vwl_rest on a patched copy: 4.12 % at tt against 1 %, with LVS still matching.
+   * - R31
+     - Offset runs at three corners, two common modes and a history strobe, and 30 sign samples, would break the CI time.
+     - Serious
+     - One deck holds all 30 comparators and searches both common modes and both history signs in turn. It runs inside the model bench, beside its other decks.
+     - CI time in the README and in CI time.
+   * - R32
+     - The lsb bench and the model's path deck would keep the wordline array's wire estimate once the array is drawn.
+     - Serious
+     - Both instantiate wl_array by name, so they simulate its extraction, and its wire estimate is gone.
+     - lsb_typed and vref_typed at tt, and model_agreement at tt (the decks written by signoff include the extracted array).
+   * - R33
+     - A comparator made quieter by area alone would take the power row to about 66 uW.
+     - Serious
+     - The power bench prints the energy per conversion of each block from a metered copy of the top level, and project rows hold the total to 8 pJ and the comparator to 1 pJ.
+     - power at tt: column 3.24, comparator 3.22, wordline array 1.14 on VDD and 0.79 on VWL, CDAC, sampling switches and write driver 0.25 pJ, 8.64 pJ in all (43.2 uW). The energy rows are not met and are pending. The double-tail attempts reached 1.1 to 1.7 pJ.

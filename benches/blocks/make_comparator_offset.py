@@ -112,9 +112,10 @@ for level, name in ((0, "vdd"), (0.16, "low")):
             f"let high = vector({COMPARATORS})*0 + {SPAN / 2}",
             "let middle = (low + high)/2",
         ] + alters + [
+            "* let the steps grow to 0.2 ns, because a search reads only where the outputs end",
             f"repeat {STEPS}",
             "  save " + outputs,
-            "  tran 20p 31n",
+            "  tran 20p 31n 0 0.2n",
             '  set run = "$curplot"',
             "  let last = length(time) - 1",
             f"  let up = vector({COMPARATORS})*0",

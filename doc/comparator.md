@@ -75,6 +75,21 @@ The idle current is an upper bound, because it is still falling slowly in the av
 
 With mismatch on, errors and decision_ns in the sample runs count the +-1.5 mV strobes that fall inside the offset, so they are not meaningful there.
 
+### Offset where the conversion decides
+
+The offset run (benches/blocks/comparator_offset.sp, written by make_comparator_offset.py) holds 30 comparators, each on its own pair of 0.47 pF cap_mim_m3_1 capacitors whose bottom plates are switched by kit nfets, as the DAC's are. A strobe with about 160 mV of either sign comes 20 ns before each measuring strobe, and an 8-step binary search over +-16 mV (0.125 mV resolution) finds every trip point at VDD, the common mode of the sign decision, and at VDD - 0.16 V, that of the last decision. The offset is the mean of the two trip points of a comparator, and its history error half their difference. The model bench runs the deck at every corner where it runs and takes its figures for the sign margin. The figures below are from `signoff sim signoff/sylmac.toml model --corner CORNER` on the circuit of commit 8cde38c (schematic, 30 comparators at each corner).
+
+| Figure | tt | ss | fs |
+|---|---|---|---|
+| offset sigma at VDD | 3.58 mV | 4.08 mV | 3.72 mV |
+| offset mean at VDD | -0.62 mV | -0.59 mV | -0.59 mV |
+| history error at VDD | -0.35 mV | -0.34 mV | -0.37 mV |
+| offset sigma at VDD - 0.16 V | 2.49 mV | 2.32 mV | 2.25 mV |
+| offset mean at VDD - 0.16 V | -0.53 mV | -0.48 mV | -0.47 mV |
+| history error at VDD - 0.16 V | -0.37 mV | -0.34 mV | -0.37 mV |
+
+The mean and the history error together stay within 1 mV at both common modes and all three corners, but the sigma misses the 1.0 mV budget by a factor of 2.2 to 4, so the model's sign margin is 2.29 sigma at ss and 2.70 at fs against the rule of 5. Note that the mean of 30 comparators carries a sampling error of about a sixth of the sigma. The offset sigma at VDD is set by the latch nfets, as the section above explains. The tt figures come from the same deck on commit f8667df, whose circuit is the same apart from VREF, which the deck does not use.
+
 ### Sign margin
 
 The offset of a comparison at the highest common mode decides the sign of single-row reads. With one active row both lines stay within about 12 mV of VDD, so s = -1 is decided by the sign comparison in C3 at the offset of the VDD row above. s = +1 is decided by the last comparison in C7, after the DAC has lowered both plates by about 0.16 V, where the offset is that of the VDD - 0.12 V row. The capacitor DAC places the sign threshold a quarter LSB and the later thresholds three quarters of an LSB below a whole count, so both values lie (g - 0.25) LSB from their thresholds, where g is the code gain of the corner (0.68 at fs and 0.69 at ss).
@@ -105,6 +120,16 @@ The sample inputs include the mismatch of the cells and the capacitors, and the 
 
 With a single offset of half an LSB the same bench at fs, 16 samples, gave smallest inputs of 3.48 to 4.53 mV (about 1.1 sigma) and read s = -1 as code 0 in samples 2 and 14.
 
+With the enable devices of the write driver next to the lines and VREF at 0.448 V, sign_mismatch reads every sample right at both corners with 30 samples (commit 5e56f93, `signoff sim signoff/sylmac.toml sign_mismatch --corner CORNER --samples 30 -j 3`, column and wordline array extracted).
+
+| Figure | fs | ss |
+|---|---|---|
+| sign errors, 30 samples | 0 | 0 |
+| input of s = -1 at the sign decision | 9.12 to 10.22 mV | 7.87 to 8.95 mV |
+| input of s = +1 at the last decision | 8.36 to 9.60 mV | 7.64 to 8.66 mV |
+
+Against the offset run above the smallest inputs are 2.4 sigma (fs, s = -1) and 1.9 sigma (ss, s = -1) from the comparator's mean, so 30 samples holding does not show the five-sigma margin, and a larger sample count would find failures.
+
 ### Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise is an estimate. The deck (comparator_noise.sp) freezes the pair where integration starts (CLK high, latch nodes at VDD, XP and XN held 0.3 V below VDD by sources that carry the drain currents). A .noise analysis gives the input-referred density from the differential drain current. A free comparator in the same deck gives the integration time, from CLK rising to DECP_N falling by 0.4 V. The density is weighted by the sinc squared of an integrate-and-dump of that length and integrated from 1 MHz to 100 GHz. Noise below 1 MHz changes more slowly than a conversion and is counted with the offset.
@@ -115,3 +140,12 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 | noise_uv_rms | 207 | 152 | 264 | 260 | 154 |
 
 The noise stays within the 0.5 mV rms budget at every corner. The common mode is VDD - 0.12 V. The deck is not listed in signoff/sylmac.toml, so these figures were run with `signoff sim` through a configuration that includes signoff/sylmac.toml and adds the bench comparator_noise. Each run took about 2 s.
+
+## Energy
+
+The power bench charges each block at its source (see Analog power). At tt with every input active the comparator takes 3.22 pJ per conversion of the 8.64 pJ, against a budget of 1 pJ, mostly the input pair's channel charge drawn at each strobe and returned at each reset. The rows comparator_energy and conversion_energy are pending.
+
+## Double-tail trials
+
+A double-tail comparator was tried as the successor, with an nfet pair of 30 um2 per device whose common source is clocked onto a tail capacitor, every internal node reset to a rail, and a self-timed latch with low-Vt pfet inputs. It had almost no history (below 0.04 mV of kickback residue, -0.3 mV of history error in the offset run), but its latch starts after only 0.35 V of drain drop, where the first stage's gain is 10 to 15, so the latch's mismatch reached the input as 1.6 to 3.6 mV of sigma. Its charge per strobe was set by the tail capacitor, 1.1 to 1.7 pJ per conversion. In the whole circuit the pair's channel, formed in 0.3 ns at each strobe, pulled the two top plates unequally while the DAC's bottom plates sat on different levels, so s = 0 read -1 at tt, and s = -1 read 0 in 3 of 30 samples at fs and 1 of 30 at ss. The three attempts are recorded in doc/attempts/comparator_1.md to _3.md, and the notes Tail capacitor filled before the drains fall, Latch input threshold against the first stage's drop and Offset in the conversion from the kick at the start of a strobe give the causes. The StrongARM stays, because it holds every sign sample.
+

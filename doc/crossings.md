@@ -31,3 +31,5 @@ The locked corners pair slow devices with cold and the low supply, and fast devi
 | wl_array | rail, VWL away from its level (%) | 0.0000003 | 0.0003 | 0.0006 | 0.0000003 | 0.0000003 | 0.0003 | at most 1 % |
 
 No block stopped working or missed a row at a crossing. Two figures move far enough to note. At ff_hot_low the LSB is 1.49 times typical and sixteen counts take the line to 1.09 V, which is still 0.24 V above VWL, so the stored-high access devices stay off. The sixteen-row wordline rise takes up to 3.7 ns at sf_cold_low against 1.8 ns at fs, because sf slows the pfet that pulls each wordline up, and it still ends well inside the 10 ns between the wordline rise and the start of evaluation.
+
+These runs were made before the wordline array was drawn and before VREF became 0.448 V, and were not repeated. benches/crossings.toml still simulates every block from its schematic, and since the wordline array's wire estimate left spice/wire_loads.spice its crossing runs carry no wordline wire load.

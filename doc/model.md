@@ -24,16 +24,16 @@ The model bench (`python3 -m sylmac.model_bench`, bench model in signoff/sylmac.
 | line_cap | The whole analog path with no active row: 10 uA drawn from both lines for 20 ns after the release, then from BL alone, then 1 uA from TOPP after SAMPLE opens; the 4-unit DAC group steps in each run | C(V) of each line, coupling, kick, g(s), V(s0), DAC unit, top-plate capacitance |
 | edge | The whole path with both lines held at VDD - 0.05 V and VDD - 0.4 V and one active row of each weight; then sixteen active rows | Q(match) and Q(other) of each line at both levels, beyond the matching cell's window current; dVWL(16) |
 | cell_spread | 64 schematic cells with mismatch, the block bench of the same name | cell current sigma |
-| comparator_offset | 24 comparators with mismatch under one slow differential ramp at VDD - 0.12 V common mode, each strobed every 20 ns | offset sigma (and mean) |
+| comparator_offset | The comparator's offset run (30 comparators with mismatch, each on its own capacitor pair, at VDD and VDD - 0.16 V after a strobe of +-160 mV) | offset mean and sigma and history error at the sign decision and at the last decision |
 | comparator_noise | The block bench of the same name, .noise weighted by the comparator's integration time | comparator noise (an estimate) |
 
-The line sweep (sweep deck) then runs the same analog path over the 33 dot products, with the weights set by initial conditions, and takes V(BLB) - V(BL) at 59 ns, after the wordlines have fallen and before SAMPLE opens. Even s uses all sixteen rows with (16 + s) / 2 of them at +1, and odd s fifteen rows, as in the dotproduct bench. The bench prints bitline_error_lsb, the largest difference between model and transistors in typical LSB, and the model's sign margin, gain error, cell spread, comparator offset and kT/C. It writes the model and the transistors side by side in model.json.
+The line sweep (sweep deck) then runs the same analog path over the 33 dot products, with the weights set by initial conditions, and takes V(BLB) - V(BL) at 59 ns, after the wordlines have fallen and before SAMPLE opens. Even s uses all sixteen rows with (16 + s) / 2 of them at +1, and odd s fifteen rows, as in the dotproduct bench. The bench prints bitline_error_lsb, the largest difference between model and transistors in typical LSB, and the model's sign margin, gain error, cell spread, comparator offset and kT/C. The sign margin is the worse of s = -1 against the sign threshold and s = +1 against the threshold of code 1, each with one active row, less the comparator's mean and history error at that decision's common mode, over the random sigma of the comparator's offset and noise, the cell spread and kT/C (sign_margin_sigma). Its row asks for 5 at ss and fs. It writes the model and the transistors side by side in model.json.
 
 ## Model against the extracted column
 
 At tt the model bench gives bitline_error_lsb = 0.111 LSB against the specification's 0.5 LSB. The largest difference is at s = -16, where the model gives -368.6 mV and the extracted column -366.0 mV, and every value from s = -13 to +14 agrees within 0.07 LSB. The model gives the larger magnitude at both ends, so the column compresses its largest values slightly more than the model does. At s = 0 both read about -1.4 mV, because the block run finds BL 0.6 % heavier than BLB (534.9 against 531.7 fF), which the model carries as it is. These figures come from `make model-report` at commit 1fa52b2 (model bench at each corner, extracted column), and the model bench in the CI run of commit a6aae76 gave the same figures at tt and ss.
 
-The parameters at tt are:
+The parameters at tt, from the same runs (VREF 0.418 V and the earlier offset deck), are:
 
 | Parameter | Value at tt | Deck |
 |---|---|---|
@@ -80,11 +80,12 @@ The code-error histograms over the 2000 patterns are:
 
 Away from tt the code error is set by the untrimmed gain, which follows the cell current over the corners. A gain below 1 pulls both ends of the code range toward zero, so positive s reads low and negative s reads high, and the errors spread to both sides of zero. At tt the few errors of one code come from mismatch and noise near the thresholds.
 
-Note that the whole-circuit conversions at tt read s = +7 to +14 one code high, which the model does not reproduce. The model's bitline difference agrees with the column, and the extra code comes from the comparator at the bit-3 decision (Codes one high at typical for s = +7 to +14).
+Note that the whole-circuit conversions at tt read s = +7 to +14 one code high at VREF = 0.418 V, and s = -16 to -5 one code high at the present 0.448 V, which the model does not reproduce. The model's bitline difference agrees with the column, and the extra code comes from the DAC step that a strobed comparator leaves and from the comparator's history (DAC step after a comparator strobe).
 
 ## What the model leaves out
 
-- The comparator offset is measured with ideal sources on its inputs. In the whole circuit the inputs are the held top plates, which take kickback, and with one active row the common mode lies nearer VDD than the 0.12 V below it used here. The sign_mismatch bench on transistors lost one sample in sixteen at fs and ss, more than the model's rates suggest, so read those rates as a lower bound.
+- The tables above were made with the earlier offset deck, 24 comparators under a ramp of ideal sources at VDD - 0.12 V, before the offset run and before the sign margin took s = +1 against the threshold of code 1. With the offset run the model bench gives an offset sigma of 3.58 to 4.08 mV at the sign decision and 2.25 to 2.49 mV at the last one (tt, ss and fs, Comparator), and sign margins of 2.29 sigma at ss and 2.70 at fs by the present rule. `make model-report` was not rerun, so its rates still rest on the earlier deck and read as a lower bound.
+- The offset run switches both bottom plates of every comparator alike, so an error that depends on the DAC's state, such as the kick at the start of a strobe, is not in it.
 - Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise comes from .noise on the evaluating pair and kT/C from the capacitances of the block runs. The cells' own current noise during evaluation is not included.
 - The model starts every conversion from precharged lines and top plates at VDD. The history of earlier conversions and writes, which moves a sampled difference by up to 2.5 mV (Ripple shift measured against a conversion with another history), is not modelled.
 - Ripple enters only through the cell current's sensitivity to VDD. Ripple during precharge moves both lines together and is not modelled.

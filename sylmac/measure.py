@@ -198,6 +198,17 @@ def latency_figures(waves, vdd, conversions, prefix="xdut."):
     return {"conversion_ns": worst, "unresolved": missed, "strobes": strobes}
 
 
+def latency_result(figures, signs):
+    """Printed figures of the latency bench: the conversion time only when every decision was resolved."""
+    result = {"unresolved": figures["unresolved"], "sign_errors": signs}
+    if figures["unresolved"]:
+        print(f"measure latency: {figures['unresolved']} of {figures['strobes']} decisions unresolved at the latch edge, "
+              "so no conversion time is printed", file=sys.stderr)
+    else:
+        result["conversion_ns"] = figures["conversion_ns"]
+    return result
+
+
 def window_mean(time, values, window_ns):
     """Mean of a waveform over a window, with the window edges interpolated."""
     start, stop = window_ns
@@ -462,10 +473,7 @@ def run(bench, folder, schedule_path, vdd):
         return figures
     if bench == "latency":
         codes = decode_codes(waves, vdd, conversions)
-        figures = latency_figures(waves, vdd, conversions)
-        if figures["unresolved"]:
-            raise MeasureError(f"{figures['unresolved']} of {figures['strobes']} decisions unresolved at the latch edge")
-        return {"conversion_ns": figures["conversion_ns"], "sign_errors": sign_errors(codes, conversions)}
+        return latency_result(latency_figures(waves, vdd, conversions), sign_errors(codes, conversions))
     if bench == "power":
         decode_codes(waves, vdd, conversions)
         window = (conversions[0]["start_ns"], conversions[-1]["start_ns"] + 10 * schedule["period_ns"])

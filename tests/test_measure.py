@@ -169,6 +169,13 @@ def test_decision_is_judged_on_the_latch_nodes_not_the_held_outputs(tmp_path):
     assert measure.unresolved_decisions(strobe_run(tmp_path, 0.0, VDD), VDD) == (0, 1)
 
 
+def test_latency_prints_no_time_after_an_unresolved_decision():
+    figures = {"conversion_ns": 150.0, "unresolved": 1, "strobes": 35}
+    assert measure.latency_result(figures, 0) == {"unresolved": 1, "sign_errors": 0}
+    figures["unresolved"] = 0
+    assert measure.latency_result(figures, 2) == {"unresolved": 0, "sign_errors": 2, "conversion_ns": 150.0}
+
+
 def test_missing_latch_node_fails(tmp_path):
     time = np.arange(0, 100, 0.05) * 1e-9
     strobe = step(time, 40e-9) - step(time, 50e-9)

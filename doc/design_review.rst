@@ -172,7 +172,7 @@ The first circuit was reviewed as netlists, benches and waveforms, and the plan 
 Review of the drawn column, the model and the plan for the analog core
 ----------------------------------------------------------------------
 
-The landing with the drawn column and the model was read as netlists, benches, run logs and documents, and the plan for drawing the rest of the analog core was worked through with concrete cases. Results come from the circuit with the column and the wordline array extracted and the other blocks as schematics, run with `signoff sim signoff/sylmac.toml BENCH --corner CORNER` (or `signoff/column.toml`), unless a result names another run. The CI run recorded in the README repeats them.
+The landing with the drawn column and the model was read as netlists, benches, run logs and documents, and the plan for drawing the rest of the analog core was worked through with concrete cases. Results come from the circuit with the column and the wordline array extracted and the other blocks as schematics, run with `signoff sim signoff/sylmac.toml BENCH --corner CORNER` (or `signoff/column.toml`), unless a result names another run. The model bench, power and sign figures are from the CI run of commit bbd96e9.
 
 .. list-table::
    :header-rows: 1
@@ -192,12 +192,12 @@ The landing with the drawn column and the model was read as netlists, benches, r
      - The comparator's offset was measured only at tt, with ideal sources, and its floating tail carried a history from one strobe to the next. The lsb bench that sets VREF kept the comparator in reset.
      - Serious
      - An offset run of 30 comparators, each on its own capacitor pair switched by kit transistors, finds every trip point at VDD and at VDD - 0.16 V after a strobe of +160 mV and of -160 mV. The model bench runs it at every corner that it runs. The lsb bench strobes the comparator in C3 and C4 and takes the DAC unit of both halves after a strobe, which gave a DAC unit 7 % below the old one, so VREF is now 0.448 V. Three double-tail comparators were tried as the successor and not kept (Comparator, Attempts).
-     - Model bench, offset of the StrongARM at VDD (sign decision): sigma 3.58, 4.08 and 3.72 mV at tt, ss and fs; at VDD - 0.16 V: 2.49, 2.32 and 2.25 mV; mean and history error together 0.83 to 0.98 mV. dotproduct at tt: every positive code exact, s = -16 to -5 one high (code_error 1). sign_mismatch at fs and ss, 30 samples each: 0 sign errors.
+     - Model bench, offset of the StrongARM at VDD (sign decision): sigma 3.83, 4.30 and 3.78 mV at tt, ss and fs; at VDD - 0.16 V: 2.68, 2.45 and 2.34 mV; mean and history error together 0.81 to 0.95 mV. dotproduct at tt: every positive code exact, s = -16 to -5 one high (code_error 1). sign_mismatch at fs and ss, 30 samples each: 0 sign errors.
    * - R24
      - The latency check read CMPP and CMPN, which hold the previous decision, so a strobe that never regenerated counted as resolved.
      - Serious
-     - Each strobe is judged on DECP and DECN, probed as xdut.xcomparator.decp and decn, which must be exactly one high and one low 0.2 ns before the latch edge. The planted fault comparator_tail_starved draws the comparator's tail ten times too long.
-     - conversion_time at ss, -40 C and 85 C: every decision resolved, 149.9 ns. With the fault, 1 of 35 decisions is unresolved at ss, 85 C, and the row fails. Measurement tests: both latch nodes low, both high, and a missing latch node.
+     - Each strobe is judged on DECP and DECN, probed as xdut.xcomparator.decp and decn, which must be exactly one high and one low 0.2 ns before the latch edge. The latency bench prints the unresolved decisions as a figure, held to 0 by the project row latency_resolved, and prints no conversion time after one. The planted fault comparator_tail_starved draws the comparator's tail ten times too long.
+     - conversion_time and latency_resolved at ss, -40 C and 85 C: every decision resolved, 149.9 ns. With the fault, 1 of 35 decisions is unresolved at ss, 85 C, latency_resolved fails and conversion_time has no figure. Measurement tests: both latch nodes low, both high, and a missing latch node.
    * - R25
      - The cdac bench loaded the top plates with small nfets at VREF = 0.256 V, so its C(top) was about 8 % light.
      - Minor
@@ -217,7 +217,7 @@ The landing with the drawn column and the model was read as netlists, benches, r
      - A margin of 5 to 8 mV against a comparator of 1.5 mV sigma, 1 mV mean and 1 mV history is only 3.7 sigma.
      - Serious
      - The project row model_sign_margin holds margin - |mean| - |history| at least 5 times the random sigma at ss and fs. The model takes s = +1 against the threshold of code 1 (it had taken the sign threshold, half a unit too far), and the comparator's figures at each decision's common mode from the offset run.
-     - Not met. model_sign_margin: 2.29 sigma at ss and 2.70 at fs with the StrongARM, pending with three recorded attempts. sign_mismatch with 30 samples holds at both corners on the transistors.
+     - Not met. model_sign_margin: 2.17 sigma at ss and 2.66 at fs with the StrongARM, pending with three recorded attempts. sign_mismatch with 30 samples holds at both corners on the transistors.
    * - R29
      - The column's own row, driven by kit inverters on a VWL rail, would hardly move the lines.
      - Serious
@@ -242,4 +242,4 @@ The landing with the drawn column and the model was read as netlists, benches, r
      - A comparator made quieter by area alone would take the power row to about 66 uW.
      - Serious
      - The power bench prints the energy per conversion of each block from a metered copy of the top level, and project rows hold the total to 8 pJ and the comparator to 1 pJ.
-     - power at tt: column 3.24, comparator 3.22, wordline array 1.14 on VDD and 0.79 on VWL, CDAC, sampling switches and write driver 0.25 pJ, 8.64 pJ in all (43.2 uW). The energy rows are not met and are pending. The double-tail attempts reached 1.1 to 1.7 pJ.
+     - power at tt: column 3.24, comparator 3.21, wordline array 1.14 on VDD and 0.79 on VWL, CDAC, sampling switches and write driver 0.26 pJ, 8.64 pJ in all (43.2 uW). The energy rows are not met and are pending. The double-tail attempts reached 1.1 to 1.7 pJ.

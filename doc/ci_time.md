@@ -75,7 +75,8 @@ The column configuration's disturb bench now runs benches/column_disturb.sp, the
 | offset_on_wrong_plate | latency_sign (latency, ss at -40 C and 85 C), formerly function_typical (tt) | two latency runs, formerly one function run, each with its clean run | done |
 | sign_from_wrong_side | logic_bench | Icarus only | already short |
 | rail_well_on_vwlr | vwl_rest (rail, five corners) | five short DC-like runs | already short |
-| comparator_pair_width | model_sign_margin (model bench, tt and ss) | two model bench runs after `make netlists` | already short; a copy with the patch gave a sign margin of 2.585 sigma at tt (offset sigma 7.3 mV) against 6.1 without it |
+| comparator_pair_width | model_sign_margin (model bench, ss and fs), pending with its row | two model bench runs after `make netlists` | none while the row is pending; the CI run of commit 0055c50 gave 1.47 and 1.64 sigma on the patched copy against 2.17 and 2.66 without it |
+| comparator_tail_starved | latency_resolved (latency, ss at -40 C and 85 C) | two latency runs after `make netlists` | already short |
 
 The latency bench catches offset_on_wrong_plate only through the sign of its seven conversions (s = 0, +1, -1, +7, -8, +8, 0), because conversion_ns does not move. The project row latency_sign holds `latency.sign_errors` at 0 at ss, -40 C and 85 C, the corners at which the latency bench already runs for conversion_time, so the row adds no simulation to the spec check. See Planted fault on the latency bench below for the runs.
 

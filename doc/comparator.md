@@ -77,18 +77,18 @@ With mismatch on, errors and decision_ns in the sample runs count the +-1.5 mV s
 
 ### Offset where the conversion decides
 
-The offset run (benches/blocks/comparator_offset.sp, written by make_comparator_offset.py) holds 30 comparators, each on its own pair of 0.47 pF cap_mim_m3_1 capacitors whose bottom plates are switched by kit nfets, as the DAC's are. A strobe with about 160 mV of either sign comes 20 ns before each measuring strobe, and an 8-step binary search over +-16 mV (0.125 mV resolution) finds every trip point at VDD, the common mode of the sign decision, and at VDD - 0.16 V, that of the last decision. The offset is the mean of the two trip points of a comparator, and its history error half their difference. The model bench runs the deck at every corner where it runs and takes its figures for the sign margin. The figures below are from `signoff sim signoff/sylmac.toml model --corner CORNER` on the circuit of commit 8cde38c (schematic, 30 comparators at each corner).
+The offset run (benches/blocks/comparator_offset.sp, written by make_comparator_offset.py) holds 30 comparators, each on its own pair of 0.47 pF cap_mim_m3_1 capacitors whose bottom plates are switched by kit nfets, as the DAC's are. A strobe with about 160 mV of either sign comes 20 ns before each measuring strobe, and an 8-step binary search over +-16 mV (0.125 mV resolution) finds every trip point at VDD, the common mode of the sign decision, and at VDD - 0.16 V, that of the last decision. The offset is the mean of the two trip points of a comparator, and its history error half their difference. The model bench runs the deck at every corner where it runs and takes its figures for the sign margin. The figures below are from the model bench in the CI run of commit bbd96e9 (`signoff run signoff/sylmac.toml`, schematic comparator, 30 comparators at each corner).
 
 | Figure | tt | ss | fs |
 |---|---|---|---|
-| offset sigma at VDD | 3.58 mV | 4.08 mV | 3.72 mV |
-| offset mean at VDD | -0.62 mV | -0.59 mV | -0.59 mV |
-| history error at VDD | -0.35 mV | -0.34 mV | -0.37 mV |
-| offset sigma at VDD - 0.16 V | 2.49 mV | 2.32 mV | 2.25 mV |
-| offset mean at VDD - 0.16 V | -0.53 mV | -0.48 mV | -0.47 mV |
-| history error at VDD - 0.16 V | -0.37 mV | -0.34 mV | -0.37 mV |
+| offset sigma at VDD | 3.83 mV | 4.30 mV | 3.78 mV |
+| offset mean at VDD | -0.56 mV | -0.61 mV | -0.57 mV |
+| history error at VDD | -0.37 mV | -0.34 mV | -0.37 mV |
+| offset sigma at VDD - 0.16 V | 2.68 mV | 2.45 mV | 2.34 mV |
+| offset mean at VDD - 0.16 V | -0.52 mV | -0.48 mV | -0.45 mV |
+| history error at VDD - 0.16 V | -0.35 mV | -0.35 mV | -0.37 mV |
 
-The mean and the history error together stay within 1 mV at both common modes and all three corners, but the sigma misses the 1.0 mV budget by a factor of 2.2 to 4, so the model's sign margin is 2.29 sigma at ss and 2.70 at fs against the rule of 5. Note that the mean of 30 comparators carries a sampling error of about a sixth of the sigma. The offset sigma at VDD is set by the latch nfets, as the section above explains. The tt figures come from the same deck on commit f8667df, whose circuit is the same apart from VREF, which the deck does not use.
+The mean and the history error together stay within 1 mV at both common modes and all three corners, but the sigma misses the 1.0 mV budget by a factor of 2.3 to 4.3, so the model's sign margin is 2.17 sigma at ss and 2.66 at fs against the rule of 5. Note that the mean of 30 comparators carries a sampling error of about a sixth of the sigma. The offset sigma at VDD is set by the latch nfets, as the section above explains. The search lets its time steps grow to 0.2 ns. With steps held to 20 ps the same deck gave sigmas 2 to 7 % lower (3.58, 4.08 and 3.72 mV at VDD, model bench at commit 8cde38c) and took about 2.7 times the CPU time, so the figures above err on the high side.
 
 ### Sign margin
 
@@ -120,7 +120,7 @@ The sample inputs include the mismatch of the cells and the capacitors, and the 
 
 With a single offset of half an LSB the same bench at fs, 16 samples, gave smallest inputs of 3.48 to 4.53 mV (about 1.1 sigma) and read s = -1 as code 0 in samples 2 and 14.
 
-With the enable devices of the write driver next to the lines and VREF at 0.448 V, sign_mismatch reads every sample right at both corners with 30 samples (commit 5e56f93, `signoff sim signoff/sylmac.toml sign_mismatch --corner CORNER --samples 30 -j 3`, column and wordline array extracted).
+With the enable devices of the write driver next to the lines and VREF at 0.448 V, sign_mismatch reads every sample right at both corners with 30 samples (CI run of commit bbd96e9, column and wordline array extracted).
 
 | Figure | fs | ss |
 |---|---|---|
@@ -128,7 +128,7 @@ With the enable devices of the write driver next to the lines and VREF at 0.448 
 | input of s = -1 at the sign decision | 9.12 to 10.22 mV | 7.87 to 8.95 mV |
 | input of s = +1 at the last decision | 8.36 to 9.60 mV | 7.64 to 8.66 mV |
 
-Against the offset run above the smallest inputs are 2.4 sigma (fs, s = -1) and 1.9 sigma (ss, s = -1) from the comparator's mean, so 30 samples holding does not show the five-sigma margin, and a larger sample count would find failures.
+Against the offset run above the smallest inputs of s = -1 are only 2.4 (fs) and 1.8 (ss) times the comparator's offset sigma at VDD, so 30 samples holding does not show the five-sigma margin, and a larger sample count would find failures.
 
 ### Noise
 
@@ -143,7 +143,7 @@ The noise stays within the 0.5 mV rms budget at every corner. The common mode is
 
 ## Energy
 
-The power bench charges each block at its source (see Analog power). At tt with every input active the comparator takes 3.22 pJ per conversion of the 8.64 pJ, against a budget of 1 pJ, mostly the input pair's channel charge drawn at each strobe and returned at each reset. The rows comparator_energy and conversion_energy are pending.
+The power bench charges each block at its source (see Analog power). At tt with every input active the comparator takes 3.21 pJ per conversion of the 8.64 pJ (CI run of commit bbd96e9), against a budget of 1 pJ, mostly the input pair's channel charge drawn at each strobe and returned at each reset. The rows comparator_energy and conversion_energy are pending.
 
 ## Double-tail trials
 

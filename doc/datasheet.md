@@ -8,11 +8,11 @@ The active inputs raise their wordlines together for one clock period. Each cell
 
 After power-up, hold RST_N low, then release it. READY rises at the first rising edge of CLK after the release. The weights are not reset, so you must write all sixteen before the first conversion. A weight is written by raising WE with its row on WADDR and its value on WDIN (1 stores +1) at a rising edge where READY is high. A conversion is started by raising START with the inputs on X at a rising edge where READY is high. CODE is valid once DONE rises, eight cycles later.
 
-The code follows s with a gain g that depends on the corner and is not trimmed. At the typical corner the codes fit g = 1.036 to 1.042, and the code is min(s, 15) except that s = +7 to +14 read one code high. The bitline difference itself lies within 1 % of one typical LSB per count, and the extra code comes from the comparator, which resolves the bit-3 decision with a systematic offset of more than 5 mV at the lower common mode of that decision (see the note Codes one high at typical for s = +7 to +14). At the other corners the code keeps the sign of every nonzero s and is monotonic in s, but its gain runs from about 0.69 (ss) to 1.5 (ff) and its error is not limited. At sf, s = 0 reads 1 in the CI run of commit a6aae76. Since commit 0f91fe2, which gives both bitlines the same off device in the write driver, s = 0 reads 0 at every corner and at tt only s = +7 and +10 to +14 read one high (dotproduct at each corner, extracted column, outside CI). The sequencer lowers every threshold by part of an LSB, so that no value sits on a tie. The sign decision sees s raised by a quarter of an LSB and every later decision by three quarters. The code is therefore floor(g s + 0.75) when g s + 0.25 is positive or zero and min(-1, floor(g s + 0.75)) otherwise, clipped to -16 and 15.
+The code follows s with a gain g that depends on the corner and is not trimmed. At the typical corner every positive code and s = -4 to 0 equal min(s, 15), and s = -16 to -5 read one code high (CI run of commit bbd96e9). The DAC's two halves step alike, and the difference between positive and negative values comes from the StrongARM comparator, whose history after a negative sign decision differs from that after a positive one (see the note DAC step after a comparator strobe). At the other corners the code keeps the sign of every nonzero s, s = 0 reads 0 and the code is monotonic in s, but its gain runs from about 0.64 (ss) to 1.4 (ff) and its error is not limited. The sequencer lowers every threshold by part of an LSB, so that no value sits on a tie. The sign decision sees s raised by a quarter of an LSB and every later decision by three quarters. The code is therefore floor(g s + 0.75) when g s + 0.25 is positive or zero and min(-1, floor(g s + 0.75)) otherwise, clipped to -16 and 15.
 
 ![Output code against s at every corner](figures/code_vs_s.png)
 
-*Output code against s at every corner, with the ideal min(s, 15). CI run of commit a6aae76, dotproduct bench, whole circuit with the extracted column.*
+*Output code against s at every corner, with the ideal min(s, 15). CI run of commit a6aae76, dotproduct bench, whole circuit with the extracted column, at the former VREF of 0.418 V. The figure was not redrawn for the present VREF.*
 
 ## Pins
 
@@ -22,7 +22,7 @@ The code follows s with a gain g that depends on the corner and is not trimmed. 
 | VDDL | supply | same voltage as VDD | Supply of sar_control and its interface buffers |
 | VSS | supply | 0 V | Ground, common to VDD and VDDL |
 | VWL | reference in | 0.85 V | Wordline level during a conversion |
-| VREF | reference in | 0.418 V | DAC reference, set from the typical LSB |
+| VREF | reference in | 0.448 V | DAC reference, set from the typical LSB |
 | CLK | in | CMOS on VDDL | 50 MHz clock. It may stop only while READY is high. |
 | RST_N | in | CMOS on VDDL | Asynchronous reset, active low. It forces idle at once and clears CODE, DONE and READY. |
 | START | in | CMOS on VDDL | Starts a conversion at a rising edge where READY is high and WE is low |
@@ -60,7 +60,7 @@ The rising edge that accepts START begins cycle C0. Every cycle starts at a risi
 | Parameter | Value |
 |---|---|
 | START edge to DONE | 8 clock periods (160 ns) |
-| Evaluation start to DONE | 149.9 ns against the specification's 200 ns (latency bench, ss at -40 C and 85 C, extracted column, CI run of commit a6aae76) |
+| Evaluation start to DONE | 149.9 ns against the specification's 200 ns (latency bench, ss at -40 C and 85 C, extracted column and wordline array, CI run of commit bbd96e9) |
 | START edge to next START edge, back to back | 10 clock periods (200 ns, 5 M conversions per second) |
 | DONE high, back to back | C8 and C9 (2 periods) |
 
@@ -97,11 +97,11 @@ Drive VWL and VREF from quiet DC sources. Every bench drives each through a sour
 | Pin | Level | On-chip decoupling | Time constant with 200 ohm |
 |---|---|---|---|
 | VWL | 0.85 V | about 4 pF of nfet_01v8 gate (five 10 x 10 um devices in the wordline array) | 0.8 ns |
-| VREF | 0.418 V | 2.44 pF of cap_mim_m3_1 (three 20 x 20 um plates in the DAC) | 0.49 ns |
+| VREF | 0.448 V | 2.44 pF of cap_mim_m3_1 (three 20 x 20 um plates in the DAC) | 0.49 ns |
 
-VWL sets the cell read current and so the LSB. It is loaded mainly at the C0 rising edge, when the selected wordlines draw their gate charge. With every input active VWL delivers 0.91 pC per conversion on average (3.9 uW at 5 M conversions per second, power bench). The wordlines rise while precharge still holds the lines, so VWL recovers before evaluation starts. At the start of evaluation VWL is 0.05 to 0.19 mV below its level (dotproduct bench, every corner, extracted column, CI run of commit a6aae76). The local wordline rail is switched to VDD only during writes. With WRITE low and every wordline low, VWL stays within 0.0006 % of its source level, so the rail switch does not pull on it (rail bench, every corner, schematic, same run). Only VWL = 0.85 V was characterised.
+VWL sets the cell read current and so the LSB. It is loaded mainly at the C0 rising edge, when the selected wordlines draw their gate charge. With every input active VWL delivers 0.91 pC per conversion on average (3.9 uW at 5 M conversions per second, power bench). The wordlines rise while precharge still holds the lines, so VWL recovers before evaluation starts. At the start of evaluation VWL is 0.04 to 0.14 mV below its level (dotproduct bench, every corner, extracted column and wordline array, CI run of commit bbd96e9). The local wordline rail is switched to VDD only during writes. With WRITE low and every wordline low, VWL stays within 0.0006 % of its source level, so the rail switch does not pull on it (rail bench, every corner, extracted wordline array, same run). Only VWL = 0.85 V was characterised.
 
-VREF scales the DAC. One LSB is the typical-corner differential bitline step per count, and VREF is set so that one DAC unit equals it, which gives VREF = LSB x C(top) / Cu, where C(top) is the held top-plate node and Cu the unit capacitor. The lsb bench at tt on the extracted column gives an LSB of 22.76 mV and 0.418 V for VREF, which puts C(top) at about 18.4 Cu (CI run of commit a6aae76). The LSB and VREF that the benches use agree with that bench within -0.003 % and +0.04 %, against a project limit of 2 %. No trim is applied, so a VREF error moves the code gain by the same fraction the other way (a VREF 1 % high gives a gain about 1 % low).
+VREF scales the DAC. One LSB is the typical-corner differential bitline step per count, and VREF is set so that one DAC unit equals it, which gives VREF = LSB x C(top) / Cu, where C(top) is the held top-plate node and Cu the unit capacitor. The lsb bench at tt on the extracted column and wordline array strobes the comparator as a conversion does and takes the DAC unit of both halves after a strobe. It gives an LSB of 22.94 mV and 0.448 V for VREF, which puts C(top) at about 19.5 Cu with the comparator's gates as a strobe leaves them (CI run of commit bbd96e9). The LSB and VREF that the benches use agree with that bench within +0.02 % and +0.05 %, against a project limit of 2 %. No trim is applied, so a VREF error moves the code gain by the same fraction the other way (a VREF 1 % high gives a gain about 1 % low).
 
 ## Corners
 
@@ -117,33 +117,38 @@ The conversion time is also run at ss with 85 C.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit a6aae76 (`signoff run signoff/sylmac.toml` inside the CI check), unless the row says otherwise. "Extracted column" means the whole circuit with the column simulated from its extracted layout and every other block from its schematic, with estimated wire loads between them. Transistors are the kit's, without mismatch unless samples are named. The model rows come from the model bench in the same run (tt and ss) and from `make model-report` at commit 1fa52b2 (every corner), whose model code is the same.
+Every figure below comes from the CI run of commit bbd96e9 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside the CI check), unless the row says otherwise. "Extracted" means the whole circuit with the column and the wordline array simulated from their extracted layouts and every other block from its schematic, with estimated wire loads between them. Transistors are the kit's, without mismatch unless samples are named. The model rows come from the model bench in the same run (tt, ss and fs) and from `make model-report` at commit 1fa52b2 (every corner), whose offset deck and sign-margin rule were the earlier ones.
 
 | Parameter | Limit | Figure | Corners | Netlist | Run |
 |---|---|---|---|---|---|
-| Largest code error, \|code - min(s, 15)\| over the 33 values | at most 1 code | 1 (s = +7 to +14 read one high) | tt | extracted column | CI, a6aae76 |
-| Nonzero values with the wrong sign | 0 | 0 | all five | extracted column | CI, a6aae76 |
-| Steps of s where the code falls | 0 | 0 | all five | extracted column | CI, a6aae76 |
-| Bit errors, write and read back of every row | 0 | 0 | all five | extracted column | CI, a6aae76 |
-| Stored bits flipped with all sixteen wordlines on | 0 | 0 in 60 samples, lowest stored-high node 1.77 V (ff) and 1.47 V (ss) | ff and ss, 30 mismatch samples each | extracted column | CI, a6aae76 |
-| Shift of the sampled difference by 100 mVpp 20 MHz square ripple on VDD, s = 0 | at most 0.5 LSB | 0.014 LSB at tt, at most 0.020 LSB at every corner | all five | extracted column | CI, a6aae76 |
-| The same at s = +8 and -8 | at most 1 LSB | 0.007 and 0.008 LSB at tt, at most 0.014 LSB at every corner | all five | extracted column | CI, a6aae76 |
-| Evaluation plus conversion, every decision resolved | at most 200 ns | 149.9 ns | ss at -40 C and 85 C | extracted column | CI, a6aae76 |
-| Analog power at 5 M conversions per second, every input active | at most 50 uW | 42.6 uW | tt | extracted column | CI, a6aae76 |
-| Standby current, clock stopped in idle | at most 5 uA | 1.77 uA (VDD 1.71, VDDL 0.09 uA), sar_control as its synthesized kit cells on the kit's SPICE models (see Not characterised) | ff | extracted column, synthesized logic | CI, a6aae76 |
-| Rows read back wrong after a 2 us clock stop | 0 | 0 | ff | extracted column, sar_control through d_cosim | CI, a6aae76 |
-| Sign of s = +1 and -1 from one row, with mismatch | 0 values | 1 at fs and 1 at ss (sample 14 of 16 reads s = -1 as 0), unmet | fs and ss, 16 mismatch samples each | extracted column | CI, a6aae76 |
-| Single-row read static noise margin | at least 200 mV (stretch) | 647 mV | ss | cell schematic | CI, a6aae76 |
-| Read access, wordline to a 50 mV split, one row | none | 55 to 121 ns | all five | extracted column | CI, a6aae76 |
-| Write access, wordline to the later stored node at 90 % or 10 % of VDD | none | 21.0 to 24.2 ns | all five | extracted column | CI, a6aae76 |
-| Typical LSB, differential bitline step per count | none | 22.76 mV | tt | extracted column | CI, a6aae76 |
-| Model against transistors, V(BLB) - V(BL) over the 33 values | at most 0.5 LSB | 0.111 LSB | tt | model against extracted column | CI, a6aae76 |
-| Distance of s = +1 and -1 from the sign threshold over the offset sigma, one active row | at least 3 sigma | 6.1 at tt, 3.9 at ss | tt and ss | model | CI, a6aae76 |
+| Largest code error, \|code - min(s, 15)\| over the 33 values | at most 1 code | 1 (s = -16 to -5 read one high) | tt | extracted | CI, bbd96e9 |
+| Nonzero values with the wrong sign | 0 | 0 | all five | extracted | CI, bbd96e9 |
+| Steps of s where the code falls | 0 | 0 | all five | extracted | CI, bbd96e9 |
+| Code of s = 0 | none | 0 | all five | extracted | CI, bbd96e9 |
+| Bit errors, write and read back of every row | 0 | 0 | all five | extracted | CI, bbd96e9 |
+| Stored bits flipped with all sixteen wordlines on | 0 | 0 in 60 samples, lowest stored-high node 1.77 V (ff) and 1.47 V (ss) | ff and ss, 30 mismatch samples each | extracted | CI, bbd96e9 |
+| The same on the drawn column and wordline array alone, with the lowest wordline at the start of evaluation and the lowest line | 0, at least 0.99 VWL, above VWL | 0 in 60 samples, 0.99896 VWL (ss), 469 mV above VWL (ss) | ff and ss, 30 mismatch samples each | extracted column and wordline array | CI, bbd96e9 |
+| Shift of the sampled difference by 100 mVpp 20 MHz square ripple on VDD, s = 0 | at most 0.5 LSB | 0.002 LSB at tt, at most 0.012 LSB at every corner | all five | extracted | CI, bbd96e9 |
+| The same at s = +8 and -8 | at most 1 LSB | 0.012 and 0.011 LSB at tt, at most 0.022 LSB at every corner | all five | extracted | CI, bbd96e9 |
+| Evaluation plus conversion, every decision resolved on the comparator's latch nodes | at most 200 ns | 149.9 ns | ss at -40 C and 85 C | extracted | CI, bbd96e9 |
+| Analog power at 5 M conversions per second, every input active | at most 50 uW | 43.2 uW | tt | extracted | CI, bbd96e9 |
+| Energy per conversion, every input active | at most 8 pJ (project) | 8.64 pJ, not met | tt | extracted | CI, bbd96e9 |
+| Comparator energy per conversion | at most 1 pJ (project) | 3.21 pJ, not met | tt | extracted | CI, bbd96e9 |
+| Standby current, clock stopped in idle | at most 5 uA | 1.77 uA (VDD 1.71, VDDL 0.09 uA), sar_control as its synthesized kit cells on the kit's SPICE models (see Not characterised) | ff | extracted, synthesized logic | CI, bbd96e9 |
+| Rows read back wrong after a 2 us clock stop | 0 | 0 | ff | extracted, sar_control through d_cosim | CI, bbd96e9 |
+| Sign of s = +1 and -1 from one row, with mismatch | 0 values | 0 in 30 samples at each corner, smallest input 7.64 mV (ss) | fs and ss, 30 mismatch samples each | extracted | CI, bbd96e9 |
+| Comparator offset sigma at the sign decision and at the last one | none | 3.78 to 4.30 mV and 2.34 to 2.68 mV, mean and history within 0.95 mV | tt, ss and fs, 30 comparators | comparator schematic on capacitor pairs | CI, bbd96e9 |
+| Single-row read static noise margin | at least 200 mV (stretch) | 647 mV | ss | cell schematic | CI, bbd96e9 |
+| Read access, wordline to a 50 mV split, one row | none | 54 to 121 ns | all five | extracted | CI, bbd96e9 |
+| Write access, wordline to the later stored node at 90 % or 10 % of VDD | none | 21.1 to 24.4 ns | all five | extracted | CI, bbd96e9 |
+| Typical LSB, differential bitline step per count | none | 22.94 mV | tt | extracted | CI, bbd96e9 |
+| Model against transistors, V(BLB) - V(BL) over the 33 values | at most 0.5 LSB | 0.110 LSB | tt | model against extracted | CI, bbd96e9 |
+| Margin of s = +1 and -1, one active row, less mean and history error, over the random sigma | at least 5 sigma (project) | 2.17 at ss and 2.66 at fs, not met | ss and fs | model | CI, bbd96e9 |
 | Codes exact and within one code, 2000 random patterns with mismatch | none | 97.5 % and 100 % at tt; 26 to 51 % and 76 to 96 % at the other corners | all five | model | model report, 1fa52b2 |
 | Gain error against the typical DAC unit | none | +1.0 % at tt, -31.7 % (ss) to +43.4 % (ff) | all five | model | model report, 1fa52b2 |
 | Sign-error rate at s = +1 and -1, one active row, 2000 draws each | none | 0.05 % at s = -1 at ss, 0 elsewhere | all five | model | model report, 1fa52b2 |
 
-The limits are the specification's, except the sign row under mismatch, the read-back row and the model's sign margin, which the project added, and the access, LSB and model report rows, which are reported without a limit. The ripple limits bind at tt and are stretch rows at the other corners. The sign row under mismatch is not met. At the low-gain corners a single active row with weight -1 can read 0 when the comparator offset is large, and the row stands open with three recorded attempts. The model's sign-error rates lie below what the transistor samples show, because its comparator offset is measured with ideal sources on the inputs (Model, What the model leaves out).
+The limits are the specification's, except the rows marked project and the sign and read-back rows, which the project added, and the rows reported without a limit. The ripple limits bind at tt and are stretch rows at the other corners. The sign row under mismatch holds every sample, but the model's margin rule of five sigma is not met, because the comparator's offset sigma is 2.3 to 4.3 times its 1.0 mV budget, so a longer run of dies would find some that read s = +1 or -1 as 0 at the low-gain corners. The model report's rates rest on the earlier offset deck, which measured the comparator with ideal sources, and read as a lower bound (Model, What the model leaves out).
 
 ![Differential bitline voltage against s, model and extracted column](figures/bitline_vs_s.png)
 
@@ -155,47 +160,47 @@ The limits are the specification's, except the sign row under mismatch, the read
 
 ## Power
 
-The analog power is what VDD, VWL and VREF deliver while SYLMAC converts back to back at 5 M conversions per second. The power bench runs eight conversions with every input active and a checkerboard of weights, after sixteen writes that lie outside the window. This pattern drew the most of those tried on the schematic (Analog power, Power by pattern). The figures are from tt, extracted column, CI run of commit a6aae76.
+The analog power is what VDD, VWL and VREF deliver while SYLMAC converts back to back at 5 M conversions per second. The power bench runs eight conversions with every input active and a checkerboard of weights, after sixteen writes that lie outside the window. This pattern drew the most of those tried on the schematic (Analog power, Power by pattern). The figures are from tt, extracted column and wordline array, CI run of commit bbd96e9.
 
 | Supply | Blocks | Power |
 |---|---|---|
-| VDD | cells and their dividers, precharge, write driver, wordline rail switches, sampling switches, DAC switch drivers, comparator | 38.2 uW |
+| VDD | cells and their dividers, precharge, write driver, wordline rail switches, sampling switches, DAC switch drivers, comparator | 38.8 uW |
 | VWL | wordline drivers and the gate charge of the selected access devices | 3.9 uW |
-| VREF | DAC bottom plates | 0.44 uW |
-| Analog power | | 42.6 uW, or 8.5 pJ per conversion |
+| VREF | DAC bottom plates | 0.49 uW |
+| Analog power | | 43.2 uW, or 8.64 pJ per conversion |
 
 The VDD charge per conversion, counted from the C0 rising edge, shows where the column draws it:
 
 | Phase | Time from C0 rise | VDD charge |
 |---|---|---|
-| Wordlines up, precharge on | 0 to 10 ns | 0.06 pC |
+| Wordlines up, precharge on | 0 to 10 ns | 0.05 pC |
 | Evaluation, selected cells' dividers | 10 to 30 ns | 0.56 pC |
-| Load gates recovering after the wordlines fall | 30 to 40 ns | 0.82 pC |
+| Load gates recovering after the wordlines fall | 30 to 40 ns | 0.89 pC |
 | Precharge, comparator, DAC and sampling switches | 40 to 200 ns | 2.80 pC |
 
-The energy per conversion by block comes from the same bench with a meter on each block's supply pins (`signoff sim signoff/sylmac.toml power --corner tt` at commit e34fafd, extracted column, a run outside CI):
+The energy per conversion by block comes from the same bench, with a meter on each block's supply pins in a copy of the top level that `make all` writes:
 
 | Block | Energy per conversion |
 |---|---|
 | Column (cells and precharge), VDD | 3.24 pJ |
-| Comparator, VDD | 3.22 pJ |
-| Wordline array, VDD | 1.01 pJ |
-| Wordline array, VWL | 0.78 pJ |
-| CDAC, sampling switches and write driver, VDD and VREF | 0.25 pJ |
-| Total | 8.51 pJ |
+| Comparator, VDD | 3.21 pJ |
+| Wordline array, VDD | 1.14 pJ |
+| Wordline array, VWL | 0.79 pJ |
+| CDAC, sampling switches and write driver, VDD and VREF | 0.26 pJ |
+| Total | 8.64 pJ |
 
-The power of VDDL, which feeds sar_control and its buffers, is not part of the analog power. In the same run the interface buffers around the sequencer drew 1.01 pJ per conversion from VDDL, with the sequencer itself in d_cosim. With the clock stopped, the four supplies (VDD, VWL, VREF and VDDL) draw 1.77 uA at ff, with sar_control simulated as its synthesized kit cells (standby bench).
+The total misses the project's budget of 8 pJ and the comparator its budget of 1 pJ. The power of VDDL, which feeds sar_control and its buffers, is not part of the analog power. In the same run the interface buffers around the sequencer drew 1.06 pJ per conversion from VDDL, with the sequencer itself in d_cosim. With the clock stopped, the four supplies (VDD, VWL, VREF and VDDL) draw 1.77 uA at ff, with sar_control simulated as its synthesized kit cells (standby bench).
 
 ## Not characterised
 
 - ngspice has no periodic noise analysis and its devices are silent in transient. No figure above includes noise. The comparator noise is only an estimate from .noise on its schematic.
 - No trim is applied. Every error above is untrimmed, and the code gain at corners other than tt is not held to a limit.
-- The sign of s = +1 and -1 under mismatch misses its row at fs and ss (one sample in sixteen at each).
+- The sign of s = +1 and -1 under mismatch holds 30 samples at fs and ss, but the comparator's offset gives it only about two sigma of margin, against the five that the project's model rule asks for.
 - The standby figure rests on the kit's SPICE models, not on its Liberty. The standby bench simulates the synth stage's netlist of sar_control (no clock tree and no resizing) with the same device models and corner as the analog blocks, which draw 95 % of the standby current. At the Liberty's own process, supply and temperature (ff, 1.95 V, 100 C), the kit's SPICE cells leak 21 to 31 times less than sky130_fd_sc_hd__ff_100C_1v95.lib says for dfrtp_1 in each of its twelve states, and 9 and 39 times less for inv_1 (leakage bench, Analog power, Logic leakage), so the two sources disagree in the cells themselves. Which one silicon follows is not known. With the Liberty leakage of the routed block (2.7 uA) in place of the logic's simulated current, the total would be about 4.4 uA, still under the limit.
 - The model agrees with the extracted column at every corner within 0.48 LSB (ss is the worst), but its code-error and sign-error figures are estimates, as Model, What the model leaves out explains.
 - Only the column and the wordline array are drawn. Every other block is a schematic with estimated wire loads, so the area of the whole IP is not known. The column's own disturb row runs the drawn column with the drawn wordline array, with the sampled top plate as an ideal MIM load behind a transmission gate of kit devices.
-- The typical LSB of 22.76 mV lies above the 12 to 20 mV that the architecture planned.
-- Only VWL = 0.85 V, VREF = 0.418 V, a 200 ohm source impedance and a 50 MHz clock were simulated on transistors. Ripple was applied to VDD only, not to VWL, VREF or VDDL.
+- The typical LSB of 22.94 mV lies above the 12 to 20 mV that the architecture planned.
+- Only VWL = 0.85 V, VREF = 0.448 V, a 200 ohm source impedance and a 50 MHz clock were simulated on transistors. Ripple was applied to VDD only, not to VWL, VREF or VDDL.
 - Mismatch was run only where a row asks for it (disturb, sign under mismatch). The code transfer under mismatch is left to the model.
 
 Open items of the sign-off are listed in signoff/pending, and `signoff run signoff/sylmac.toml` prints every row with its status.

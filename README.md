@@ -18,53 +18,54 @@ The active inputs raise their wordlines together for one clock period. Every mat
 
 ## Results
 
-The column (sixteen bitcell10t and the precharge) and the wordline array are drawn, and every bench that uses them simulates their extracted netlists. The wordline array has been drawn since commit be896b8, later than the CI runs named below, so the table's figures on the whole circuit come from its schematic with estimated wordline loads, unless a row names a later run. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit a6aae76 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. The last CI run, of commit 52772b8, gave every figure of the sign-off report the same. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
+The column (sixteen bitcell10t and the precharge) and the wordline array are drawn, and every bench that uses them simulates their extracted netlists. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit bbd96e9 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
 
 | Row | Limit | Result | Bench and corners | Netlist |
 |---|---|---|---|---|
-| function_typical | 0 bit errors | 0 | function, tt | extracted column |
-| function_corners | 0 bit errors | 0 at each corner | function, all five corners | extracted column |
-| code_error | at most 1 code | 1: s = +7 to +14 read one high, every other code equals min(s, 15) | dotproduct, tt | extracted column |
-| sign | 0 values | 0 at each corner | dotproduct, all five corners | extracted column |
-| monotonic | 0 steps | 0 at each corner | dotproduct, all five corners | extracted column |
-| disturb | 0 flipped bits | 0 in every sample; lowest stored-high node 1.77 V at ff and 1.47 V at ss | disturb, ff and ss, 30 mismatch samples each | extracted column |
-| column_disturb (drawn column) | 0 flipped bits | 0 in every sample; lowest stored-high node 1.77 V at ff and 1.47 V at ss | disturb, ff and ss, 30 samples, `signoff/column.toml`, run at commit da2840e | extracted column and wordline array |
-| column_wordline_start (project) | at least 0.99 VWL | 0.99944 at ff and 0.99896 at ss, lowest wordline of all sixteen | disturb, ff and ss, 30 samples, `signoff/column.toml`, run at commit da2840e | extracted column and wordline array |
-| column_line_low (project) | above VWL | 679 mV above at ff and 469 mV above at ss | disturb, ff and ss, 30 samples, `signoff/column.toml`, run at commit da2840e | extracted column and wordline array |
-| ripple_zero | at most 0.5 LSB | 0.014 LSB | ripple, tt | extracted column |
-| ripple_plus8, ripple_minus8 | at most 1 LSB | 0.007 and 0.008 LSB | ripple, tt | extracted column |
-| conversion_time | at most 200 ns | 149.9 ns, every decision resolved | latency, ss at -40 C and 85 C | extracted column |
-| analog_power | at most 50 uW | 42.6 uW with every input active (VDD 38.2, VWL 3.9, VREF 0.4 uW) | power, tt | extracted column |
-| standby_current | at most 5 uA | 1.77 uA (VDD 1.71, VDDL 0.09, VWL and VREF below 0.03 uA) | standby, ff | extracted column, sar_control as synthesized kit cells |
-| model_agreement | at most 0.5 LSB | 0.111 LSB, largest at s = -16 | model, tt | model against extracted column |
+| function_typical | 0 bit errors | 0 | function, tt | extracted column and wordline array |
+| function_corners | 0 bit errors | 0 at each corner | function, all five corners | extracted column and wordline array |
+| code_error | at most 1 code | 1: s = -16 to -5 read one high, every other code equals min(s, 15) | dotproduct, tt | extracted column and wordline array |
+| sign | 0 values | 0 at each corner | dotproduct, all five corners | extracted column and wordline array |
+| monotonic | 0 steps | 0 at each corner | dotproduct, all five corners | extracted column and wordline array |
+| disturb | 0 flipped bits | 0 in every sample; lowest stored-high node 1.77 V at ff and 1.47 V at ss | disturb, ff and ss, 30 mismatch samples each | extracted column and wordline array |
+| column_disturb (drawn column) | 0 flipped bits | 0 in every sample; lowest stored-high node 1.77 V at ff and 1.47 V at ss | disturb, ff and ss, 30 samples, `signoff/column.toml` | extracted column and wordline array |
+| column_wordline_start (project) | at least 0.99 VWL | 0.99944 at ff and 0.99896 at ss, lowest wordline of all sixteen | the same | extracted column and wordline array |
+| column_line_low (project) | above VWL | 679 mV above at ff and 469 mV above at ss | the same | extracted column and wordline array |
+| ripple_zero | at most 0.5 LSB | 0.002 LSB | ripple, tt | extracted column and wordline array |
+| ripple_plus8, ripple_minus8 | at most 1 LSB | 0.012 and 0.011 LSB | ripple, tt | extracted column and wordline array |
+| conversion_time | at most 200 ns | 149.9 ns, every decision resolved | latency, ss at -40 C and 85 C | extracted column and wordline array |
+| analog_power | at most 50 uW | 43.2 uW with every input active (VDD 38.8, VWL 3.9, VREF 0.5 uW) | power, tt | extracted column and wordline array |
+| standby_current | at most 5 uA | 1.77 uA (VDD 1.71, VDDL 0.09, VWL and VREF below 0.03 uA) | standby, ff | extracted column and wordline array, sar_control as synthesized kit cells |
+| model_agreement | at most 0.5 LSB | 0.110 LSB | model, tt | model against extracted column and wordline array |
 | read_snm (stretch) | at least 200 mV | 647 mV | snm, ss | cell schematic |
-| ripple rows at every corner (stretch) | 0.5 and 1 LSB | at most 0.020 LSB | ripple, all five corners | extracted column |
-| read_access, write_access (reported) | | read 55 to 121 ns; write 21.0 to 24.2 ns, set by the rising stored node | access, all five corners | extracted column |
+| ripple rows at every corner (stretch) | 0.5 and 1 LSB | at most 0.022 LSB | ripple, all five corners | extracted column and wordline array |
+| read_access, write_access (reported) | | read 54 to 121 ns; write 21.1 to 24.4 ns, set by the rising stored node | access, all five corners | extracted column and wordline array |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic | RTL in Icarus |
 | flow_setup, flow_hold, flow_route | no negative slack, 0 violations | 1.920 ns, 0.218 ns, 0 | flow, sky130hd slow and fast Liberty with 5 % derate | routed sar_control |
 | hold_margin (project) | at least 10 | 121 to 1833 | hold, sf and ff at 1.62 V and 1.98 V, 85 C | cell schematic |
 | hold_sag (project) | at most 10 % | 0.02 % after 1 ms | hold, sf and ff at 1.62 V and 1.98 V, 85 C | cell schematic |
-| vwl_rest (project) | at most 1 % | 0.0006 % at ff, below 0.00002 % elsewhere | rail, all five corners | schematic |
-| lsb_typed, vref_typed (project) | within 2 % | -0.003 % and +0.04 % | lsb, tt | extracted column |
-| readback (project) | 0 rows | 0: every weight reads back after a 2 us clock stop | readback, ff | extracted column, sar_control through d_cosim |
-| model_sign_margin (project) | at least 3 sigma | 6.1 at tt, 3.9 at ss | model, tt and ss | model |
-| latency_sign (project) | 0 values | 0 at -40 C and 85 C (run of commit e205241); the planted offset_on_wrong_plate reads 1 at each | latency, ss at -40 C and 85 C | extracted column |
-| power_split (project) | within 1 % | 0.000 %: the blocks' 8.509 pJ per conversion equal the supplies' 8.509 pJ (run of commit e34fafd) | power, tt | extracted column |
-| sign_mismatch (project) | 0 values | 1 at fs and 1 at ss: sample 14 of 16 reads s = -1 as 0; pending with three recorded attempts | sign_mismatch, fs and ss, 16 mismatch samples each | extracted column |
+| vwl_rest (project) | at most 1 % | 0.0006 % at ff, below 0.00002 % elsewhere | rail, all five corners | extracted wordline array |
+| lsb_typed, vref_typed (project) | within 2 % | +0.02 % and +0.05 % | lsb, tt | extracted column and wordline array |
+| readback (project) | 0 rows | 0: every weight reads back after a 2 us clock stop | readback, ff | extracted column and wordline array, sar_control through d_cosim |
+| sign_mismatch (project) | 0 values | 0 in all 30 samples at fs and at ss; smallest input before the comparator 8.36 mV (fs) and 7.64 mV (ss) | sign_mismatch, fs and ss, 30 mismatch samples each | extracted column and wordline array |
+| model_sign_margin (project) | at least 5 sigma | 2.17 at ss and 2.66 at fs, not met: pending, out of reach with three recorded attempts | model, ss and fs | model, comparator offset run |
+| latency_sign (project) | 0 values | 0 at -40 C and 85 C | latency, ss at -40 C and 85 C | extracted column and wordline array |
+| latency_resolved (project) | 0 decisions | 0 at -40 C and 85 C, judged on the comparator's latch nodes | latency, ss at -40 C and 85 C | extracted column and wordline array |
+| power_split (project) | within 1 % | 0.000 %: the blocks add up to the supplies' 8.64 pJ per conversion | power, tt | extracted column and wordline array |
+| conversion_energy (project) | at most 8 pJ | 8.64 pJ, not met: pending | power, tt | extracted column and wordline array |
+| comparator_energy (project) | at most 1 pJ | 3.21 pJ, not met: pending | power, tt | extracted column and wordline array |
 
-The drawn column passes DRC in KLayout and in Magic and matches its schematic in LVS, and so do bitcell10t and the precharge on their own (`signoff run signoff/column.toml`). The column is 13.8 um wide and 189 um long (2611 um2), and BL and BLB load 24.0 fF each in its extraction.
+The drawn column passes DRC in KLayout and in Magic and matches its schematic in LVS, and so do bitcell10t, the precharge, wl_driver and the wordline array on their own (`signoff run signoff/column.toml`, SIGNOFF PASS). The column is 13.8 um wide and 189 um long (2611 um2), and BL and BLB load 24.0 fF each in its extraction. The wordline array covers 3020 um2.
 
 SYLMAC has no feedback amplifier and no self-biased block, so no stability or start-up row applies. VWL and VREF come from outside through the datasheet's 200 ohm. The cell's dividers hang from VDD through their diodes and are switched by the wordline, the comparator is a clocked latch, and the sampling switches and the DAC are switches driven by the sequencer.
 
-With the wordline array drawn (runs at commit da2840e, `signoff sim signoff/sylmac.toml BENCH --corner CORNER`, extracted column and wordline array), the typical LSB is 22.78 mV against 22.76 mV on the array's schematic (lsb, tt), so lsb_typed reads +0.09 % and vref_typed -0.05 %, and the sixteen-row wordline rise at fs is 1.88 ns against 1.83 ns (access, fs). VWL at rest moves by 8e-7 % on both (rail, tt), and VWLR sits 0.3 uV above VWL instead of 5 nV. The runs on the schematic are of commit 2f92320 with the same commands. The model agrees with the column within 0.109 LSB at tt (model, tt, commit da2840e), against 0.111 LSB in the CI run of commit a6aae76.
+Other figures from the same CI run: the typical LSB is 22.94 mV and the DAC unit at VREF = 0.448 V is 22.96 mV, taken after a comparator strobe (lsb, tt). The sixteen-row wordline rise is 1.88 ns at fs (access), and VWL droops by 0.04 to 0.14 mV at the start of evaluation (dotproduct, all five corners). s = 0 reads 0 at every corner. The code gain against s runs from about 0.64 (ss) to 1.4 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. The comparator's offset run (model bench at tt, ss and fs) gives an offset sigma of 3.78 to 4.30 mV at the common mode of the sign decision and 2.34 to 2.68 mV at that of the last decision, with mean and history error together within 0.95 mV (Comparator, Offset where the conversion decides). The energy per conversion splits into the column 3.24 pJ, the comparator 3.21 pJ, the wordline array 1.14 pJ on VDD and 0.79 pJ on VWL, and the DAC, sampling switches and write driver 0.26 pJ (power, tt).
 
-Other figures from the same CI run: the typical LSB is 22.76 mV and VREF 0.418 V (lsb, tt, extracted column), the sixteen-row wordline rise is 1.8 ns at fs (access, extracted column), and VWL droops by 0.05 to 0.19 mV at the start of evaluation (dotproduct, all five corners, extracted column). The code gain against s runs from about 0.69 (ss) to 1.5 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. At sf, s = 0 reads 1 in that run. With the write driver's enable devices next to the lines (commit 0f91fe2), s = 0 reads 0 at every corner, and at tt s = +8 and +9 no longer read one high (dotproduct at each corner, extracted column, runs outside CI listed in the note Write driver device on one line only).
+Block figures from benches that CI does not run, run at commit f931208 on the schematics: the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners (`make cell-current`), with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_spread, tt). The comparator decides within 3.7 ns at every corner for a 1.5 mV input (comparator, each corner), with an estimated noise of 0.2 mV rms (comparator_noise, tt). Every block also works at the crossings of the specification's ranges (Crossings, schematic, before the wordline array was drawn). The cdac bench, with the comparator on the top plates, gives a DAC unit of 22.64 mV and C(top) of 18.47 units at tt and the former VREF of 0.418 V (`signoff sim signoff/sylmac.toml cdac --corner tt` at commit e34fafd). The leakage bench compares one inv_1 and one dfrtp_1 in ngspice with the kit's Liberty at ff, 1.95 V, 100 C, where the Liberty lies 9 to 39 times above ngspice (`signoff sim signoff/sylmac.toml leakage --corner ff --at vdd=1.95 --at temp=100` at commit e205241, see Analog power).
 
-Block figures from benches that CI does not run, run at commit f931208 (whose circuits are those of the CI run) on the schematics: the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners (`make cell-current`), with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_spread, tt). The comparator decides within 3.7 ns at every corner for a 1.5 mV input (comparator, each corner), with an offset sigma of 2.5 to 3.4 mV over 30 samples at tt (comparator, tt, 30 samples) and an estimated noise of 0.2 mV rms (comparator_noise, tt). Every block also works at the crossings of the specification's ranges (Crossings, schematic). The cdac bench, with the comparator on the top plates, gives a DAC unit of 22.64 mV and C(top) of 18.47 units at tt (`signoff sim signoff/sylmac.toml cdac --corner tt` at commit e34fafd). The leakage bench compares one inv_1 and one dfrtp_1 in ngspice with the kit's Liberty at ff, 1.95 V, 100 C, where the Liberty lies 9 to 39 times above ngspice (`signoff sim signoff/sylmac.toml leakage --corner ff --at vdd=1.95 --at temp=100` at commit e205241, see Analog power).
+Three double-tail comparators were tried as the StrongARM's successor and not kept (Comparator, Double-tail trials). The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
 
-The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
-
-`signoff run --release` was run on the same clone of commit a6aae76 after the CI check. On signoff/sylmac.toml it ends in SIGNOFF OPEN, with sign_mismatch as its only open item, which stands as out of reach with its three recorded attempts (doc/attempts). On signoff/column.toml it ended in SIGNOFF FAIL on column_disturb alone, because that configuration then simulated undrawn neighbours of the column; DRC, LVS, extraction and the layout fault passed. The configuration now lists only drawn cells.
+RELEASE_RESULTS
 
 ## Getting started
 
@@ -82,7 +83,7 @@ Run the tests (measurement code and the sequencer's testbench and reset test):
 make test
 ```
 
-Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the layouts of the column and the wordline array first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column and wordline array. `.ci/run` does the whole check that CI runs. In the CI run of commit a6aae76, on a clean clone with an empty HOME, it took 31 minutes on 8 cores and 194 CPU-minutes (user and system time of the whole run), with the model bench and the standby bench on the synthesized logic. The last run, of commit 52772b8, took 34 minutes and 206 CPU-minutes. The run of commit fe50275, before the model and standby benches, took 27 minutes and 177 CPU-minutes. The cost of each bench is given in CI time.
+Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the layouts of the column and the wordline array first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column and wordline array. `.ci/run` does the whole check that CI runs. In the CI run of commit bbd96e9, on a clean clone with shared/ beside it, an empty HOME and nothing else running, it took 25 minutes on 8 cores and 174 CPU-minutes (171 user and 2 system, from `time .ci/run`), with the model bench and its comparator offset run at tt, ss and fs and 30 sign samples at fs and ss. The run of commit 52772b8 took 34 minutes and 206 CPU-minutes. The cost of each bench is given in CI time.
 
 The block benches at the crossings of the specification's ranges run with `make crossings`, outside CI.
 

@@ -130,7 +130,7 @@ VWLR is labelled on its rail, so that benches can probe it as xwordlines.vwlr. `
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with column logic |
 | VDDL | supply | logic supply of the sequencer and interface buffers, same voltage as VDD |
 | VWL | reference in | compute wordline level, 0.85 V, through at most 200 ohm |
-| VREF | reference in | DAC reference, 0.418 V, through at most 200 ohm |
+| VREF | reference in | DAC reference, 0.448 V, through at most 200 ohm |
 | CLK | in | 50 MHz; may stop only while the sequencer is idle |
 | RST_N | in | asynchronous reset, active low, forces idle |
 | START | in | begins a conversion with X sampled at the same rising edge |
@@ -156,7 +156,7 @@ A conversion takes ten clock cycles, C0 to C9, so back-to-back conversions run a
 | C8 rise | CODE is registered, DONE rises, SAMPLE closes and precharge starts |
 | C9 | precharge; READY is high |
 
-The sign decision sees the sampled difference raised by a quarter of an LSB, and every later decision sees it raised by three quarters, because the bit-3 groups are 7.5 units on TOPP and 8.5 units on TOPN. With a gain g of DAC units per count the code is therefore min(-1, floor(g s + 0.75)) when g s + 0.25 is negative and floor(g s + 0.75) otherwise, clipped to 15. s = +1 and s = -1 then keep their sign down to a gain of 0.25. At typical the measured gain is about 1.04, so s = +7 to +14 read one code high (see the note Codes one high at typical).
+The sign decision sees the sampled difference raised by a quarter of an LSB, and every later decision sees it raised by three quarters, because the bit-3 groups are 7.5 units on TOPP and 8.5 units on TOPN. With a gain g of DAC units per count the code is therefore min(-1, floor(g s + 0.75)) when g s + 0.25 is negative and floor(g s + 0.75) otherwise, clipped to 15. s = +1 and s = -1 then keep their sign down to a gain of 0.25. At typical, with VREF taken from the lsb bench after a comparator strobe, every positive code is exact and s = -16 to -5 read one code high, because the StrongARM's history after a negative sign decision lowers the gain of negative values to about 0.97 (see the note DAC step after a comparator strobe).
 
 ## Layout of the repository
 

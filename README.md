@@ -156,7 +156,7 @@ A conversion takes ten clock cycles, C0 to C9, so back-to-back conversions run a
 | C8 rise | CODE is registered, DONE rises, SAMPLE closes and precharge starts |
 | C9 | precharge; READY is high |
 
-The sign decision sees the sampled difference raised by a quarter of an LSB, and every later decision sees it raised by three quarters, because the bit-3 groups are 7.5 units on TOPP and 8.5 units on TOPN. With a gain g of DAC units per count the code is therefore min(-1, floor(g s + 0.75)) when g s + 0.25 is negative and floor(g s + 0.75) otherwise, clipped to 15. s = +1 and s = -1 then keep their sign down to a gain of 0.25. At typical, with VREF taken from the lsb bench after a comparator strobe, every positive code is exact and s = -16 to -5 read one code high, because the StrongARM's history after a negative sign decision lowers the gain of negative values to about 0.97 (see the note DAC step after a comparator strobe).
+The sign decision sees the sampled difference raised by a quarter of an LSB, and every later decision sees it raised by three quarters, because the bit-3 groups are 7.5 units on TOPP and 8.5 units on TOPN. With a gain g of DAC units per count the code is therefore min(-1, floor(g s + 0.75)) when g s + 0.25 is negative and floor(g s + 0.75) otherwise, clipped to 15. s = +1 and s = -1 then keep their sign down to a gain of 0.25. At typical, with VREF taken from the lsb bench after a comparator strobe, every positive code is exact and s = -16 to -5 read one code high, because the StrongARM's history after a negative sign decision lowers the gain of negative values to about 0.94, against about 0.97 for positive ones (see the note DAC step after a comparator strobe).
 
 ## Layout of the repository
 

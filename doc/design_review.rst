@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of SYLMAC was reviewed before design by reviewers who had only the specification and the plan, and who worked concrete failing cases through it by hand. A second review of the plan and the specification added four cases, a review of the first circuit and of the plan for the layout and the model added nine more, and a review of the drawn column, the model and the plan for drawing the analog core added twelve. The tables keep each finding with its severity, the fix or the reason for none, the run that covers it and the result of that run in this project. The first two tables give the results of the first circuit, from its schematic with estimated wire loads. The third gives the results of the present circuit, whose column is drawn and simulated from its extraction in every whole-circuit bench. The fourth gives the results with the column and the wordline array extracted.
+The plan of SYLMAC was reviewed before design by reviewers who had only the specification and the plan, and who worked concrete failing cases through it by hand. A second review of the plan and the specification added four cases, a review of the first circuit and of the plan for the layout and the model added nine more, and a review of the drawn column, the model and the plan for drawing the analog core added twelve. The tables keep each finding with its severity, the fix or the reason for none, the run that covers it and the result of that run in this project. The first two tables give the results of the first circuit, from its schematic with estimated wire loads. The third gives the results of the circuit as it stood when its column was first drawn and simulated from its extraction. The fourth gives the results with the column and the wordline array extracted.
 
 First review
 ------------

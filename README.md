@@ -65,7 +65,7 @@ Block figures from benches that CI does not run, run at commit f931208 on the sc
 
 Three double-tail comparators were tried as the StrongARM's successor and not kept (Comparator, Double-tail trials). The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
 
-RELEASE_RESULTS
+`signoff run --release` was run on the same clone of commit bbd96e9 after the CI check. On signoff/column.toml it ends in SIGNOFF PASS. On signoff/sylmac.toml it ends in SIGNOFF OPEN (exit 0): 28 of 31 spec items pass, and model_sign_margin, conversion_energy and comparator_energy stand unmet and recorded as out of reach with three attempts each (doc/attempts). Four of the five planted faults are caught, and comparator_pair_width stays open, because its row model_sign_margin fails without it.
 
 ## Getting started
 

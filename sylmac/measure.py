@@ -308,7 +308,6 @@ POWER_BLOCKS = {
              "v.xdut.vmeter_sample_vdd": "vdd", "v.xdut.vmeter_write_vdd": "vdd"},
 }
 LOGIC_METERS = {"v.xdut.vmeter_logic_vddl": "vddl"}
-SPLIT_TOLERANCE_PCT = 1.0
 
 
 def block_energies_pj(waves, window_ns, conversions):

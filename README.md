@@ -83,7 +83,7 @@ Run the tests (measurement code and the sequencer's testbench and reset test):
 make test
 ```
 
-Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the layouts of the column and the wordline array first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column and wordline array. `.ci/run` does the whole check that CI runs. In the CI run of commit bbd96e9, on a clean clone with shared/ beside it, an empty HOME and nothing else running, it took 25 minutes on 8 cores and 174 CPU-minutes (171 user and 2 system, from `time .ci/run`), with the model bench and its comparator offset run at tt, ss and fs and 30 sign samples at fs and ss. The run of commit 52772b8 took 34 minutes and 206 CPU-minutes. The cost of each bench is given in CI time.
+Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the layouts of the column and the wordline array first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column and wordline array. `.ci/run` does the whole check that CI runs. In the CI run of commit bbd96e9, on a clean clone with shared/ beside it, an empty HOME and nothing else running, it took 25 minutes on 8 cores and 174 CPU-minutes (171 user and 2 system, from `time .ci/run`), with the model bench and its comparator offset run at tt, ss and fs and 30 sign samples at fs and ss. A last run, of commit 6cfdf95 (one unused constant less in the measurement code), took 23 minutes and 162 CPU-minutes (160 user and 2 system) and gave every figure of the sign-off report the same. The run of commit 52772b8 took 34 minutes and 206 CPU-minutes. The cost of each bench is given in CI time.
 
 The block benches at the crossings of the specification's ranges run with `make crossings`, outside CI.
 

@@ -165,7 +165,7 @@ The dotproduct bench at tt took 4.5 CPU-minutes and sign_mismatch took 8.9 (fs) 
 
 ## The run with the drawn wordline array and the offset run
 
-`.ci/run` on a clean clone of commit bbd96e9, with shared/ beside it, an empty HOME and nothing else running, took 25 minutes 24 s on 8 cores and 174 CPU-minutes (171.3 user and 2.3 system, from `time`). It holds everything above, the column configuration with its own disturb deck on the drawn wordline array, sign_mismatch with 30 samples at fs and ss, the model bench at tt, ss and fs with the comparator offset run inside it, and five planted faults. The column configuration took about 2 minutes, the spec check of signoff/sylmac.toml 1157 s and its faults 251 s. The run of commit 0055c50 before it, with the same benches, took 24 minutes 56 s and 173 CPU-minutes.
+`.ci/run` on a clean clone of commit bbd96e9, with shared/ beside it, an empty HOME and nothing else running, took 25 minutes 24 s on 8 cores and 174 CPU-minutes (171.3 user and 2.3 system, from `time`). It holds everything above, the column configuration with its own disturb deck on the drawn wordline array, sign_mismatch with 30 samples at fs and ss, the model bench at tt, ss and fs with the comparator offset run inside it, and five planted faults. The column configuration took about 2 minutes, the spec check of signoff/sylmac.toml 1157 s and its faults 251 s. The run of commit 0055c50 before it, with the same benches, took 24 minutes 56 s and 173 CPU-minutes. The last run, of commit 6cfdf95 with the same benches and circuits, took 23 minutes 28 s and 162 CPU-minutes (159.9 user and 2.3 system).
 
 Three changes kept it below the 206 CPU-minutes of commit 52772b8 with more in it. The column configuration's disturb runs the drawn column and wordline array alone (about 12 in place of 19 CPU-minutes), the offset fault reruns the latency bench in place of function at tt, and the offset run lets its search steps grow to 0.2 ns. At fs that deck took 145 s of CPU time on its own, run by hand in a folder with signoff's start-up lines. With steps held to 20 ps the model bench at tt took 570 s of CPU time against 213 s with the earlier ramp deck, so the deck then took about 6 minutes. Its offset sigmas came out 2 to 7 % higher with the longer steps (Comparator, Offset where the conversion decides). The model bench's decks run side by side, so it no longer ends the run alone.
 

@@ -20,19 +20,57 @@ xwordlines RWL_EN0 RWL_EN1 RWL_EN2 RWL_EN3 RWL_EN4 RWL_EN5 RWL_EN6 RWL_EN7 RWL_E
 + 0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VWL VDD 0 wl_array
 xcolumn BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N VDD 0 column
 
-* line loads while sampled: one transmission gate per line as in sample_switch, onto
-* the held top plate (15 units of 3.6 um, two of 2.5 um and two of 1.7 um, 0.47 pF)
-* and the comparator's 20 x 1 um input device (0.17 pF), both as MIM
+* line loads while sampled: one transmission gate per line as in sample_switch, onto a
+* stand-in for the held top plate. The cdac bench measured C(top) as 19.64 units of 28.7 fF
+* at tt with the comparator on the plates. Of that, the DAC's own 16.5 units are MIM with the
+* DAC's instance sizes, and the rest (about 87 fF, the comparator's input and the junctions)
+* is one nfet gate of 10.2 um2, which is inverted at the plate's level.
 xsample_pp TOPP SAMPLE_N BLB VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xsample_np BLB SAMPLE TOPP 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xsample_pn TOPN SAMPLE_N BL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xsample_nn BL SAMPLE TOPN 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xsample_inv_p SAMPLE_N SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
 xsample_inv_n SAMPLE_N SAMPLE 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xplate_p TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=15.15 L=15.15
-xplate_n TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=15.15 L=15.15
-xgates_p TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
-xgates_n TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xunit_p0 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p1 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p2 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p3 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p4 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p5 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p6 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p7 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p8 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p9 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p10 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p11 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p12 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p13 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_p14 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xhalf_p0 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+xhalf_p1 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+xquarter_p0 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
+xquarter_p1 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
+xgates_p TOPP 0 0 0 sky130_fd_pr__nfet_01v8 L=3.2 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.09 nrs=0.09 sa=0 sb=0 sd=0 mult=1 m=1
+xunit_n0 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n1 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n2 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n3 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n4 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n5 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n6 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n7 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n8 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n9 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n10 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n11 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n12 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n13 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xunit_n14 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+xhalf_n0 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+xhalf_n1 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+xquarter_n0 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
+xquarter_n1 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
+xgates_n TOPN 0 0 0 sky130_fd_pr__nfet_01v8 L=3.2 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.09 nrs=0.09 sa=0 sb=0 sd=0 mult=1 m=1
 
 * control buffers on the logic supply, one for each enable as at the sequencer's outputs
 xbuf_pre PRE_N_IN 0 0 VDDL VDDL PRE_N sky130_fd_sc_hd__buf_4

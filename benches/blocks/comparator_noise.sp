@@ -5,8 +5,9 @@
 
 vdd vdd 0 {vdd}
 
-* one strobe of a free comparator gives the integration time
-vclk_b clk_b 0 pulse({vdd} 0 2n 150p 150p 9.8n 20n 1)
+* the second strobe of a free comparator gives the integration time, because the
+* first one starts from the idle level of the common source and is slower
+vclk_b clk_b 0 pulse({vdd} 0 2n 150p 150p 9.8n 20n 2)
 xclk clk_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 vin_p src_p 0 {vcm+0.75m}
 vin_n src_n 0 {vcm-0.75m}
@@ -20,16 +21,18 @@ xload_n outn 0 0 vdd vdd load_n sky130_fd_sc_hd__buf_1
 cwire_p outp 0 5f
 cwire_n outn 0 5f
 
-* evaluating pair, frozen where integration starts
-* CLK is high, both latch nodes sit at VDD and the X nodes are held
-* 0.3 V (drop) below it, so the held sources carry the pair drain currents.
+* first stage frozen where integration starts
+* CLK is high and both latch nodes are held low, so the tail gate is on. The tail
+* capacitor is held empty and XP and XN are held 0.3 V (drop) below VDD, so the held
+* sources carry the pair's drain currents.
 vclk_on clk_on 0 {vdd}
 rclk_on clk_on clk_hold 1k
 vnoise_p np 0 dc {vcm} ac 1
 vnoise_n nn 0 dc {vcm}
 xhold np nn clk_hold hold_p hold_n vdd 0 comparator
-vdecp xhold.decp_n 0 {vdd}
-vdecn xhold.decn_n 0 {vdd}
+vdecp xhold.decp 0 0
+vdecn xhold.decn 0 0
+vtail xhold.tail 0 0
 vxp xhold.xp 0 {vdd-drop}
 vxn xhold.xn 0 {vdd-drop}
 
@@ -38,15 +41,15 @@ hsense_p sense mid vxp 1k
 hsense_n mid 0 vxn -1k
 
 .control
-save v(clk) v(xstrobe.decp_n) v(xstrobe.decn_n) v(vdd)
-tran 5p 8n
+save v(clk) v(xstrobe.xp) v(xstrobe.xn) v(vdd)
+tran 5p 28n
 
-* integration time, from CLK rising to the latch nodes falling by one pfet threshold
+* integration time, from CLK rising to the faster drain falling by about one latch-input threshold
 let supply = v(vdd)[0]
 let half = supply/2
 let knee = supply - 0.4
-meas tran clk_rise when v(clk)=$&half rise=1
-meas tran knee_fall when v(xstrobe.decp_n)=$&knee fall=1
+meas tran clk_rise when v(clk)=$&half rise=2
+meas tran knee_fall when v(xstrobe.xp)=$&knee fall=2
 let integration = knee_fall - clk_rise
 set integration = "$&integration"
 

@@ -3,6 +3,9 @@
 .include $ROOT/benches/include/sylmac_bench.spice
 .include $ROOT/build/stimulus/sign_mismatch.spice
 
+* Hold the floating top plates to 0.1 mV. At reltol 1e-3 they drift by several mV over a
+* conversion, as much as the quarter-unit offset (note Floating top plates at the default tolerance).
+.option reltol=1e-4
 .tran 1n {tstop} 0 4n
 
 .control

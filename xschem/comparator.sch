@@ -78,10 +78,10 @@ C {devices/lab_pin.sym} 720 -170 0 1 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l12 lab=VSS}
 T {weak, so the pair starts at a small overdrive and draws its channel charge slowly} 740 -260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=XC1 model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=XC1 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -230 0 1 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l14 lab=VSS}
-T {about 120 fF, the least that still starts the latch at ss with a 1.2 V common mode} 940 -260 0 0 0.2 0.2 {}
+T {about 90 fF, the least that decides 2.3 mV within 5 ns at ss at the conversion's lowest common mode, 1.32 V} 940 -260 0 0 0.2 0.2 {}
 
 T {first-stage reset} 300 -820 0 0 0.3 0.3 {}
 
@@ -491,7 +491,7 @@ C {devices/lab_pin.sym} 2420 -700 0 1 {name=l94 lab=VSS}
 T {NOR latch} 2200 -320 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=MP9
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -508,10 +508,10 @@ C {devices/lab_pin.sym} 2220 -230 0 1 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 2180 -200 0 0 {name=l96 lab=DECP}
 C {devices/lab_pin.sym} 2220 -170 0 1 {name=l97 lab=NORN}
 C {devices/lab_pin.sym} 2220 -200 0 1 {name=l98 lab=VDD}
-T {series pair, twice the nfet width} 2240 -260 0 0 0.2 0.2 {}
+T {series pair at minimum width, which halves the charge of an output flip} 2240 -260 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=MP10
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -569,7 +569,7 @@ C {devices/lab_pin.sym} 2820 -170 0 1 {name=l109 lab=VSS}
 C {devices/lab_pin.sym} 2820 -200 0 1 {name=l110 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2200 40 0 0 {name=MP11
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -588,7 +588,7 @@ C {devices/lab_pin.sym} 2220 70 0 1 {name=l113 lab=NORP}
 C {devices/lab_pin.sym} 2220 40 0 1 {name=l114 lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2400 40 0 0 {name=MP12
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1

@@ -63,6 +63,9 @@ Xcomparator topp topn cmp_clk cmpp cmpn vdd 0 comparator
 Xloadp cmpp 0 0 vdd vdd loadp sky130_fd_sc_hd__buf_1
 Xloadn cmpn 0 0 vdd vdd loadn sky130_fd_sc_hd__buf_1
 
+* Hold the floating top plates to 0.1 mV. At reltol 1e-3 they drift by several mV over a
+* conversion, as much as the quarter-unit offset (note Floating top plates at the default tolerance).
+.option reltol=1e-4
 .tran 10p 200n
 
 * Figures

@@ -101,6 +101,9 @@ vdacn DACN2_IN 0 pwl(0 0 90n 0 90.15n {vdd*(side==1)})
 * typed LSB as a node, for the check against the shared levels
 vtyped TYPED_LSB 0 {lsb}
 
+* Hold the floating top plates to 0.1 mV. At reltol 1e-3 they drift by several mV over a
+* conversion, as much as the quarter-unit offset (note Floating top plates at the default tolerance).
+.option reltol=1e-4
 .tran 200p 100n 0 50p
 .save v(TOPP) v(TOPN) v(BL) v(BLB) v(VREF_SRC) v(TYPED_LSB)
 

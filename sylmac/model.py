@@ -18,6 +18,19 @@ OFFSET_UNITS = 0.25
 # Offset that every decision after the sign sees, from the 7.5 and 8.5 unit bit-3 groups
 LATER_OFFSET_UNITS = OFFSET_UNITS + (GROUPS_N[0] - GROUPS_P[0]) / 2
 
+# cap_mim_m3_1 per instance: area and perimeter terms (fF/um2, fF/um) and the kit's mismatch,
+# 2.8 % of the instance over the square root of its area in um2
+MIM_AREA_F = 2.0e-15
+MIM_PERIMETER_F = 0.19e-15
+MIM_MISMATCH = 0.028
+UNIT_SIDE_UM = 3.6
+
+# Instance sides (um) of the DAC plates that have switched when the sign of s = -1 and of s = +1
+# is decided: the quarter-unit offset plate alone, then also the P bit-3 group and the N groups
+# of bits 2 to 0, as the SAR leaves them for s = +1 at a gain below one
+SWITCHED_AT_SIGN = (1.7,)
+SWITCHED_AT_LAST = (1.7,) + (3.6,) * 7 + (2.5,) + (3.6,) * 4 + (3.6,) * 2 + (3.6,)
+
 # Parameter file layout: a number, a list of numbers, or a pair of lists (BL, BLB)
 NUMBER, LIST, PAIR = "number", "list", "pair"
 REQUIRED = {
@@ -165,20 +178,37 @@ class Column:
 
         # s = -1 is lost at the sign decision, s = +1 at the last one, where code 1 needs the
         # sampled difference above one unit less the three-quarter offset
-        for plus, sign, decision, threshold in ((0, -1, "sign", -OFFSET_UNITS), (1, 1, "last", 1 - LATER_OFFSET_UNITS)):
+        cases = ((0, -1, "sign", -OFFSET_UNITS, SWITCHED_AT_SIGN),
+                 (1, 1, "last", 1 - LATER_OFFSET_UNITS, SWITCHED_AT_LAST))
+        for plus, sign, decision, threshold, switched in cases:
             sampled = self.sampled_v(1, plus)
             margin = sign * (sampled - threshold * self.unit)
             comparator = decisions[decision]
             systematic = abs(comparator["offset_mean_v"]) + abs(comparator["history_v"])
             sigma = np.sqrt(comparator["offset_sigma_v"] ** 2 + self.spread["comparator_noise_v"] ** 2
-                            + self.ktc_v() ** 2 + (self.spread["cell_sigma"] * sampled) ** 2)
+                            + self.ktc_v() ** 2 + (self.spread["cell_sigma"] * sampled) ** 2
+                            + self.dac_mismatch_v(switched) ** 2)
             figures.append((margin - systematic) / sigma)
         return float(min(figures))
+
+    def dac_mismatch_v(self, sides):
+        """Random error of the residue from the mismatch of the DAC plates switched so far."""
+        return float(self.unit * dac_mismatch_units(sides))
 
     def ktc_v(self):
         """Differential kT/C: both lines at precharge release, both top plates when SAMPLE opens."""
         line = self.capacitance(np.full(2, self.vdd))
         return float(np.sqrt(BOLTZMANN * self.kelvin * (sum(1 / line) + 2 / self.top)))
+
+
+def mim_f(side):
+    return MIM_AREA_F * side ** 2 + MIM_PERIMETER_F * 4 * side
+
+
+def dac_mismatch_units(sides):
+    """Sigma, in DAC units, of the summed mismatch of square MIM instances of the given sides."""
+    sigmas = [MIM_MISMATCH * mim_f(side) / side / mim_f(UNIT_SIDE_UM) for side in sides]
+    return float(np.sqrt(np.sum(np.square(sigmas))))
 
 
 def convert(sampled, unit, offset=0.0, noise=0.0, rng=None):

@@ -154,23 +154,46 @@ def margin_column(**tables):
     return model.Column(parameters)
 
 
+def random_v(comparator, switched):
+    """Comparator sigma with the DAC mismatch of the plates switched so far."""
+    unit = CURRENT * WINDOW / LINE
+    return np.hypot(comparator, unit * model.dac_mismatch_units(switched))
+
+
 def test_sign_margin_takes_s_plus_one_at_the_last_threshold():
     # With a gain of one, s = +1 lies 0.75 unit above the threshold of code 1 and s = -1
     # 0.75 unit below the sign threshold; the sign threshold would leave s = +1 1.25 units clear
     unit = CURRENT * WINDOW / LINE
     plus_only = margin_column(sign=(0.0, 0.1e-3, 0.0), last=(0.0, 1e-3, 0.0))
     minus_only = margin_column(sign=(0.0, 1e-3, 0.0), last=(0.0, 0.1e-3, 0.0))
-    assert plus_only.sign_margin_sigma() == pytest.approx(0.75 * unit / 1e-3, rel=1e-3)
-    assert minus_only.sign_margin_sigma() == pytest.approx(0.75 * unit / 1e-3, rel=1e-3)
+    assert plus_only.sign_margin_sigma() == pytest.approx(
+        0.75 * unit / random_v(1e-3, model.SWITCHED_AT_LAST), rel=1e-3)
+    assert minus_only.sign_margin_sigma() == pytest.approx(
+        0.75 * unit / random_v(1e-3, model.SWITCHED_AT_SIGN), rel=1e-3)
 
 
 def test_sign_margin_subtracts_mean_and_history_of_either_sign():
     unit = CURRENT * WINDOW / LINE
     for mean, history in ((1e-3, 0.5e-3), (-1e-3, -0.5e-3), (0.5e-3, -1e-3)):
         column = margin_column(sign=(0.0, 0.1e-3, 0.0), last=(mean, 1e-3, history))
-        assert column.sign_margin_sigma() == pytest.approx((0.75 * unit - 1.5e-3) / 1e-3, rel=1e-3)
+        assert column.sign_margin_sigma() == pytest.approx(
+            (0.75 * unit - 1.5e-3) / random_v(1e-3, model.SWITCHED_AT_LAST), rel=1e-3)
     column = margin_column(sign=(2e-3, 1e-3, 1e-3), last=(0.0, 0.1e-3, 0.0))
-    assert column.sign_margin_sigma() == pytest.approx((0.75 * unit - 3e-3) / 1e-3, rel=1e-3)
+    assert column.sign_margin_sigma() == pytest.approx(
+        (0.75 * unit - 3e-3) / random_v(1e-3, model.SWITCHED_AT_SIGN), rel=1e-3)
+
+
+def test_dac_mismatch_follows_the_kit_expression():
+    # One unit plate of 3.6 um: 2.8 % over 3.6 um; four of them: twice that; the quarter-unit
+    # plate's sigma is 2.8 % of its own capacitance over 1.7 um
+    assert model.dac_mismatch_units((3.6,)) == pytest.approx(0.028 / 3.6, rel=1e-9)
+    assert model.dac_mismatch_units((3.6,) * 4) == pytest.approx(2 * 0.028 / 3.6, rel=1e-9)
+    quarter = model.mim_f(1.7) / model.mim_f(3.6)
+    assert quarter == pytest.approx(0.2468, rel=1e-3)
+    assert model.dac_mismatch_units((1.7,)) == pytest.approx(0.028 * quarter / 1.7, rel=1e-9)
+    # s = +1 is decided after 14.75 units have switched, s = -1 after a quarter unit
+    assert model.dac_mismatch_units(model.SWITCHED_AT_LAST) == pytest.approx(0.0299, rel=0.01)
+    assert model.dac_mismatch_units(model.SWITCHED_AT_SIGN) == pytest.approx(0.00407, rel=0.01)
 
 
 def test_sign_margin_needs_the_decision_table():

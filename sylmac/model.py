@@ -25,11 +25,16 @@ MIM_PERIMETER_F = 0.19e-15
 MIM_MISMATCH = 0.028
 UNIT_SIDE_UM = 3.6
 
-# Instance sides (um) of the DAC plates that have switched when the sign of s = -1 and of s = +1
-# is decided: the quarter-unit offset plate alone, then also the P bit-3 group and the N groups
-# of bits 2 to 0, as the SAR leaves them for s = +1 at a gain below one
-SWITCHED_AT_SIGN = (1.7,)
-SWITCHED_AT_LAST = (1.7,) + (3.6,) * 7 + (2.5,) + (3.6,) * 4 + (3.6,) * 2 + (3.6,)
+# Instance sides (um) of the switched DAC plates: the quarter-unit offset plate on TOPN, and
+# each side's groups from bit 3 down
+OFFSET_PLATE = (1.7,)
+PLATES_P = ((3.6,) * 7 + (2.5,), (3.6,) * 4, (3.6,) * 2, (3.6,))
+PLATES_N = ((3.6,) * 8 + (2.5,), (3.6,) * 4, (3.6,) * 2, (3.6,))
+
+# Plates switched when the sign of s = -1 and of s = +1 is decided: the offset plate alone, then
+# also the P bit-3 group and the N groups of bits 2 to 0, as the SAR leaves them for s = +1
+SWITCHED_AT_SIGN = OFFSET_PLATE
+SWITCHED_AT_LAST = OFFSET_PLATE + PLATES_P[0] + PLATES_N[1] + PLATES_N[2] + PLATES_N[3]
 
 # Parameter file layout: a number, a list of numbers, or a pair of lists (BL, BLB)
 NUMBER, LIST, PAIR = "number", "list", "pair"
@@ -211,9 +216,18 @@ def dac_mismatch_units(sides):
     return float(np.sqrt(np.sum(np.square(sigmas))))
 
 
-def convert(sampled, unit, offset=0.0, noise=0.0, rng=None):
-    """SAR code from the sampled difference, with comparator offset and rms noise in volts."""
-    difference = sampled + OFFSET_UNITS * unit
+def draw_plates(rng):
+    """One die's DAC plate errors in units: the offset plate, then the P and N groups."""
+    def error(sides):
+        return dac_mismatch_units(sides) * rng.standard_normal()
+    return error(OFFSET_PLATE), [error(group) for group in PLATES_P], [error(group) for group in PLATES_N]
+
+
+def convert(sampled, unit, offset=0.0, noise=0.0, rng=None, plates=None):
+    """SAR code from the sampled difference, with comparator offset and rms noise in volts, and
+    the plate errors of draw_plates in units."""
+    offset_error, errors_p, errors_n = plates if plates is not None else (0.0, [0.0] * 4, [0.0] * 4)
+    difference = sampled + (OFFSET_UNITS + offset_error) * unit
     decisions = []
     for step in range(5):
         seen = difference + offset
@@ -223,5 +237,8 @@ def convert(sampled, unit, offset=0.0, noise=0.0, rng=None):
 
         # Lower the higher side by its next group
         if step < 4:
-            difference += -GROUPS_P[step] * unit if decisions[-1] else GROUPS_N[step] * unit
+            if decisions[-1]:
+                difference -= (GROUPS_P[step] + errors_p[step]) * unit
+            else:
+                difference += (GROUPS_N[step] + errors_n[step]) * unit
     return (0 if decisions[0] else -16) + sum(int(bit) << (4 - step) for step, bit in enumerate(decisions) if step)

@@ -18,16 +18,17 @@ def gain_error_pct(column):
     return 100 * (column.sampling_gain * per_count / column.unit - 1)
 
 
-def conversion(column, active, plus, scale, offset, rng):
+def conversion(column, active, plus, scale, offset, plates, rng):
     spread = column.spread
     sampled = column.sampled_v(active, plus, scale=scale) + column.ktc_v() * rng.standard_normal()
-    return model.convert(sampled, column.unit, offset, spread["comparator_noise_v"], rng)
+    return model.convert(sampled, column.unit, offset, spread["comparator_noise_v"], rng, plates)
 
 
 def die(column, rng):
-    """One mismatch draw: a current factor per cell and a comparator offset."""
+    """One mismatch draw: a current factor per cell, a comparator offset and the DAC plate errors."""
     spread = column.spread
-    return 1 + spread["cell_sigma"] * rng.standard_normal(16), spread["offset_sigma_v"] * rng.standard_normal()
+    return (1 + spread["cell_sigma"] * rng.standard_normal(16), spread["offset_sigma_v"] * rng.standard_normal(),
+            model.draw_plates(rng))
 
 
 def random_patterns(column, patterns, rng):
@@ -35,12 +36,12 @@ def random_patterns(column, patterns, rng):
     for _ in range(patterns):
         weights = rng.choice((1, -1), 16)
         inputs = rng.integers(0, 2, 16)
-        factors, offset = die(column, rng)
+        factors, offset, plates = die(column, rng)
         plus_rows = (weights == 1) & (inputs == 1)
         minus_rows = (weights == -1) & (inputs == 1)
         plus, active = int(plus_rows.sum()), int(inputs.sum())
         scale = (factors[plus_rows].mean() if plus else 1.0, factors[minus_rows].mean() if active > plus else 1.0)
-        code = conversion(column, active, plus, scale, offset, rng)
+        code = conversion(column, active, plus, scale, offset, plates, rng)
         errors.append(code - ideal_code(plus - (active - plus)))
     return errors
 
@@ -49,8 +50,8 @@ def sign_error_rate(column, sign, dies, rng):
     """One active row holding the sign; a wrong sign is a negative code for +1 or a non-negative one for -1."""
     wrong = 0
     for _ in range(dies):
-        factors, offset = die(column, rng)
-        code = conversion(column, 1, 1 if sign > 0 else 0, (factors[0], factors[0]), offset, rng)
+        factors, offset, plates = die(column, rng)
+        code = conversion(column, 1, 1 if sign > 0 else 0, (factors[0], factors[0]), offset, plates, rng)
         wrong += (code < 0) if sign > 0 else (code >= 0)
     return wrong / dies
 

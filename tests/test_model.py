@@ -183,6 +183,20 @@ def test_sign_margin_subtracts_mean_and_history_of_either_sign():
         (0.75 * unit - 3e-3) / random_v(1e-3, model.SWITCHED_AT_SIGN), rel=1e-3)
 
 
+def test_plate_errors_move_the_thresholds():
+    # s = +1 at a gain of one decides P, then N, N, N with 0.75 unit left for the last decision;
+    # a P bit-3 group 0.8 unit large takes it below and the code falls from 1 to 0, and the same
+    # error on the N bit-3 group, which never switches here, leaves it
+    unit = 1e-3
+    exact = (0.0, [0.0] * 4, [0.0] * 4)
+    assert model.convert(1 * unit, unit, plates=exact) == 1
+    assert model.convert(1 * unit, unit, plates=(0.0, [0.8, 0, 0, 0], [0.0] * 4)) == 0
+    assert model.convert(1 * unit, unit, plates=(0.0, [0.0] * 4, [0.8, 0, 0, 0])) == 1
+    # a negative offset-plate error of 0.3 unit puts s = 0 below the sign threshold
+    assert model.convert(0.0, unit, plates=exact) == 0
+    assert model.convert(0.0, unit, plates=(-0.3, [0.0] * 4, [0.0] * 4)) == -1
+
+
 def test_dac_mismatch_follows_the_kit_expression():
     # One unit plate of 3.6 um: 2.8 % over 3.6 um; four of them: twice that; the quarter-unit
     # plate's sigma is 2.8 % of its own capacitance over 1.7 um

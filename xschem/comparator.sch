@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Double-tail comparator with slow tail and NOR latch} 40 -1000 0 0 0.5 0.5 {}
-T {COMMON is left to float in reset, at the level where the pair stops. Reset to VDD, its charge would fill
-the tail capacitor before the drains fall. The tail switch turns on slowly and off once either DEC node rises.} 40 -940 0 0 0.25 0.25 {}
+T {COMMON is reset to VDD with the drains. Left floating, it kept the channel charge of a large input's strobe
+on the plates. The tail switch turns on slowly and off once either DEC node rises.} 40 -940 0 0 0.25 0.25 {}
 
 C {devices/ipin.sym} 60 -800 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} 60 -770 0 0 {name=p2 lab=INN}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 520 -200 0 1 {name=l8 lab=VSS}
 T {matches MN1} 540 -260 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MN3
-W=0.42
+W=0.84
 L=0.5
 nf=1
 mult=1
@@ -76,12 +76,12 @@ C {devices/lab_pin.sym} 720 -230 0 1 {name=l9 lab=COMMON}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l10 lab=TAILGATE}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l12 lab=VSS}
-T {weak, so the pair starts at a small overdrive and draws its channel charge slowly} 740 -260 0 0 0.2 0.2 {}
+T {weak, so the pair starts at a small overdrive and draws its channel charge slowly after COMMON falls from VDD} 740 -260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=XC1 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=XC1 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -230 0 1 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l14 lab=VSS}
-T {about 90 fF, the least that decides 2.3 mV within 5 ns at ss at the conversion's lowest common mode, 1.32 V} 940 -260 0 0 0.2 0.2 {}
+T {about 190 fF, which also takes COMMON's reset charge and decides 2.3 mV in about 5 ns at ss at the conversion's lowest common mode, 1.32 V} 940 -260 0 0 0.2 0.2 {}
 
 T {first-stage reset} 300 -820 0 0 0.3 0.3 {}
 
@@ -144,6 +144,26 @@ C {devices/lab_pin.sym} 680 -700 0 0 {name=l24 lab=CLK_N}
 C {devices/lab_pin.sym} 720 -670 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 720 -700 0 1 {name=l26 lab=VSS}
 T {empties the tail capacitor} 740 -760 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=MP16
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -730 0 1 {name=l127 lab=VDD}
+C {devices/lab_pin.sym} 880 -700 0 0 {name=l128 lab=CLK}
+C {devices/lab_pin.sym} 920 -670 0 1 {name=l129 lab=COMMON}
+C {devices/lab_pin.sym} 920 -700 0 1 {name=l130 lab=VDD}
+T {resets COMMON, so that both inputs are off and hold no channel charge between strobes} 940 -760 0 0 0.2 0.2 {}
 
 T {tail gate} 300 80 0 0 0.3 0.3 {}
 

@@ -21,10 +21,10 @@ xwordlines RWL_EN0 RWL_EN1 RWL_EN2 RWL_EN3 RWL_EN4 RWL_EN5 RWL_EN6 RWL_EN7 RWL_E
 xcolumn BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N VDD 0 column
 
 * line loads while sampled: one transmission gate per line as in sample_switch, onto a
-* stand-in for the held top plate. The cdac bench measured C(top) as 19.64 units of 28.7 fF
+* stand-in for the held top plate. The cdac bench measured C(top) as 18.22 units of 28.7 fF
 * at tt with the comparator on the plates. Of that, the DAC's own 16.5 units are MIM with the
-* DAC's instance sizes, and the rest (about 87 fF, the comparator's input and the junctions)
-* is one nfet gate of 10.2 um2, which is inverted at the plate's level.
+* DAC's instance sizes, and the rest (about 46 fF, the comparator's input and the junctions)
+* is one nfet gate of 5.3 um2, which is inverted at the plate's level.
 xsample_pp TOPP SAMPLE_N BLB VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xsample_np BLB SAMPLE TOPP 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xsample_pn TOPN SAMPLE_N BL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
@@ -50,7 +50,7 @@ xhalf_p0 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 xhalf_p1 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 xquarter_p0 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
 xquarter_p1 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-xgates_p TOPP 0 0 0 sky130_fd_pr__nfet_01v8 L=3.2 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.09 nrs=0.09 sa=0 sb=0 sd=0 mult=1 m=1
+xgates_p TOPP 0 0 0 sky130_fd_pr__nfet_01v8 L=2.3 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.126 nrs=0.126 sa=0 sb=0 sd=0 mult=1 m=1
 xunit_n0 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
 xunit_n1 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
 xunit_n2 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
@@ -70,7 +70,7 @@ xhalf_n0 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 xhalf_n1 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 xquarter_n0 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
 xquarter_n1 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-xgates_n TOPN 0 0 0 sky130_fd_pr__nfet_01v8 L=3.2 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.09 nrs=0.09 sa=0 sb=0 sd=0 mult=1 m=1
+xgates_n TOPN 0 0 0 sky130_fd_pr__nfet_01v8 L=2.3 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.126 nrs=0.126 sa=0 sb=0 sd=0 mult=1 m=1
 
 * control buffers on the logic supply, one for each enable as at the sequencer's outputs
 xbuf_pre PRE_N_IN 0 0 VDDL VDDL PRE_N sky130_fd_sc_hd__buf_4

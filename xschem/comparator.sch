@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 520 -200 0 1 {name=l8 lab=VSS}
 T {matches MN1} 540 -260 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MN3
-W=0.84
+W=0.42
 L=0.5
 nf=1
 mult=1
@@ -78,10 +78,10 @@ C {devices/lab_pin.sym} 720 -170 0 1 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l12 lab=VSS}
 T {weak, so the pair starts at a small overdrive and draws its channel charge slowly after COMMON falls from VDD} 740 -260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=XC1 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=XC1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -230 0 1 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l14 lab=VSS}
-T {about 190 fF, which also takes COMMON's reset charge and decides 2.3 mV in about 5 ns at ss at the conversion's lowest common mode, 1.32 V} 940 -260 0 0 0.2 0.2 {}
+T {about 210 fF, which also takes COMMON's reset charge, so that 2.3 mV is decided at ss at the conversion's lowest common mode, 1.32 V} 940 -260 0 0 0.2 0.2 {}
 
 T {first-stage reset} 300 -820 0 0 0.3 0.3 {}
 

@@ -78,7 +78,7 @@ cell-current: netlists
 
 # Block benches at the crossings of the specification's ranges; too long for CI
 CROSSINGS := ss_cold_high ff_hot_low ff_rc_high ss_rc_low sf_cold_low fs_hot_high
-CROSSING_BENCHES := cell_current write_ratio access lsb cdac comparator rail hold
+CROSSING_BENCHES := cell_current write_ratio access lsb cdac comparator rail hold sign_mismatch
 crossings: netlists
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner | head -1; done; done

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of SYLMAC was reviewed before design by reviewers who had only the specification and the plan, and who worked concrete failing cases through it by hand. A second review of the plan and the specification added four cases, a review of the first circuit and of the plan for the layout and the model added nine more, and a review of the drawn column, the model and the plan for drawing the analog core added twelve. The tables keep each finding with its severity, the fix or the reason for none, the run that covers it and the result of that run in this project. The first two tables give the results of the first circuit, from its schematic with estimated wire loads. The third gives the results of the circuit as it stood when its column was first drawn and simulated from its extraction. The fourth gives the results with the column and the wordline array extracted.
+The plan of SYLMAC was reviewed before design by reviewers who had only the specification and the plan, and who worked concrete failing cases through it by hand. A second review of the plan and the specification added four cases, a review of the first circuit and of the plan for the layout and the model added nine more, and a review of the drawn column, the model and the plan for drawing the analog core added twelve. The tables keep each finding with its severity, the fix or the reason for none, the run that covers it and the result of that run in this project. The first two tables give the results of the first circuit, from its schematic with estimated wire loads. The third gives the results of the circuit as it stood when its column was first drawn and simulated from its extraction. The fourth gives the results with the column and the wordline array extracted. The last two keep the reviews of the plans for the sign margin and the code gain and of the comparator chosen for them, with the results of the circuit as it stands.
 
 First review
 ------------
@@ -243,3 +243,143 @@ The landing with the drawn column and the model was read as netlists, benches, r
      - Serious
      - The power bench prints the energy per conversion of each block from a metered copy of the top level, and project rows hold the total to 8 pJ and the comparator to 1 pJ.
      - power at tt: column 3.24, comparator 3.21, wordline array 1.14 on VDD and 0.79 on VWL, CDAC, sampling switches and write driver 0.26 pJ, 8.64 pJ in all (43.2 uW). The energy rows are not met and are pending. The double-tail attempts reached 1.1 to 1.7 pJ.
+
+Review of the plans for the sign margin and the code gain
+---------------------------------------------------------
+
+Three plans were reviewed after the table above: deciding off the rail with a common-mode step of the DAC, a window timed by a replica, and a shared ratiometric reference. The first two were set aside, and the reference follows the comparator, so several findings are covered by no run yet. Results come from `signoff run signoff/sylmac.toml` at commit 9150b16 unless a result names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R34
+     - Switching one side at a time moves the common mode by 7.5 units over the conversion, above the plan's ceiling at ss with a 35 mV LSB.
+     - Serious
+     - Set aside with the common-mode step.
+     - Not applicable, the step is not built.
+   * - R35
+     - The 7.5 and 8.5 unit bit-3 groups read s = +1 as 0 once the lower side is raised.
+     - Serious
+     - Set aside with the step. Any later change of the switching keeps s = +1 and -1 at a gain of one.
+     - The model's tests of the thresholds and of the plate errors (tests/test_model.py), and the sequencer's bench: pass.
+   * - R36
+     - A step of the DAC before the sign decision adds its capacitor mismatch, 1.58 mV, to the sign's offset.
+     - Serious
+     - The sign decision keeps only the quarter-unit offset plate, and the model's sign margin counts the mismatch of every plate switched before each decision with the kit's expression: 0.09 mV at the sign decision and 0.67 mV at the last one (0.030 units).
+     - model_sign_margin: 7.42 sigma at ss and 7.74 at fs.
+   * - R37
+     - 1.5 mV and 1 pJ cannot both be met by a StrongARM at the gain as built.
+     - Serious
+     - A double-tail whose offset is set by its input pair, with its latch behind a gain of 9 to 17 (Comparator).
+     - Offset run: 1.13 to 1.23 mV at VDD at tt, ss and fs. comparator_energy: 1.43 pJ, not met, pending with three recorded attempts.
+   * - R38
+     - A 35 mV LSB leaves the lowest line 82 mV above VWL at ff, 1.62 V, 85 C.
+     - Minor
+     - The LSB stays at most 25 mV, and the headroom is stated at ff and at that crossing on a correctly loaded line.
+     - column_line_low and column_line_low_crossing: 530 mV at ff and 135 mV at ff, 1.62 V, 85 C above VWL at an LSB of 22.53 mV, so the LSB cannot grow within the 0.2 V rule.
+   * - R39
+     - The wordline-fall charge is not timed by a replica, so the code gain stays outside 10 % at ss and ff.
+     - Serious
+     - The reference is made from a replica of the whole cycle.
+     - Not built. The reference follows the comparator.
+   * - R40
+     - At ss the sequencer's time-out, not the replica, would end evaluation.
+     - Serious
+     - Set aside with replica timing.
+     - Not applicable.
+   * - R41
+     - A StrongARM resized for 1 pJ cannot reach 2.5 mV at the VDD common mode.
+     - Serious
+     - The StrongARM is replaced by a decision stage that keeps the latch's mismatch behind gain at the VDD common mode.
+     - Offset budget by device: the latch gives 0.55 to 0.71 mV of 1.05 to 1.15 mV at tt, ss and fs, and 0.93 to 1.07 mV at ff and sf. model_sign_margin and comparator_energy as in R37.
+   * - R42
+     - Replica cells have no defined stored value.
+     - Serious
+     - Replica cells hold their state by construction.
+     - Not built.
+   * - R43
+     - An asynchronous end of window re-opens the wordlines.
+     - Serious
+     - Set aside with replica timing.
+     - Not applicable.
+   * - R44
+     - The reference widens the sign margin at ss only from 9.1 to 10.8 mV.
+     - Serious
+     - The comparator with at most 1.3 mV of random sigma comes first.
+     - model_sign_margin: 7.42 sigma at ss and 7.74 at fs. sign_mismatch: 0 errors in 30 samples at fs and at ss, smallest inputs 8.32 mV (ss) and 9.21 mV (fs).
+   * - R45
+     - The headroom behind a larger LSB came from an overloaded line in column_disturb.
+     - Serious
+     - Each line is loaded by a stand-in of the measured C(top), 18.22 units, of which only the DAC's 16.5 units are MIM, and a row runs at ff, 1.62 V, 85 C.
+     - column_line_low and column_line_low_crossing in signoff/column.toml, as in R38.
+   * - R46
+     - A buffer of 3 uW cannot hold VREF within 1 % at each strobe.
+     - Serious
+     - The buffer is sized from the CDAC's measured draws, and the comparator's energy makes room for it.
+     - Not built. The comparator takes 1.43 pJ, and the conversion 6.82 pJ (34.1 uW), so about 16 uW remain under the 50 uW limit.
+   * - R47
+     - A drop taken against VDD carries the supply ripple into VREF.
+     - Serious
+     - The drop is V(RBLB) - V(RBL).
+     - Not built.
+   * - R48
+     - A clocked sequencer cannot see a clock stop, a long idle or a change of mode.
+     - Serious
+     - A standby input captured by a flip-flop with an asynchronous set.
+     - Not built.
+   * - R49
+     - A first-order filter of eight conversions needs about 46 settling cycles.
+     - Minor
+     - The settling count copies each drop straight onto the held node.
+     - Not built.
+
+Review of the chosen comparator
+-------------------------------
+
+The chosen double-tail was reviewed before it ran in the whole circuit, against R23, R41 and R44, by a reviewer who had no part in its design. The reviewer ran block-level decks only. The comparator changed after the review: its tail capacitor and NOR latch were cut for energy as the review proposed, and once the whole circuit had shown the history of a floating common source (C6), COMMON was given a reset to VDD and its tail was resized.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - C1
+     - At reltol 1e-3 a deck of eight conversions on the real CDAC decided 4 of 40 strobes with -5.6 mV on the plates the wrong way, and trip points moved by up to 6 mV against reltol 1e-4, because the floating top plates keep each time point's error.
+     - Serious
+     - The offset run, the lsb and cdac benches, sign_mismatch and latency run at reltol 1e-4. The other whole-circuit benches stay at 1e-3 for the CI time (note Floating top plates at the default tolerance).
+     - model_sign_margin, sign_mismatch and latency_sign met at 1e-4. At 1e-3 dotproduct reads s = 0 as +1 at tt and -1 at ff, which no row judges.
+   * - C2
+     - The trip point moves with the DAC state by 1.8 to 3.0 mV after the bit-3 step.
+     - Minor
+     - None needed for the sign. The offset run leaves one bottom plate on VSS at its last-decision search.
+     - Offset run: history error +0.32 to +0.37 mV at VDD - 0.16 V. Scratch deck on the real CDAC with the present tail: -3.42 and +2.58 mV after the bit-3 step, -0.73 mV at the sign decision (Comparator, Kick through the DAC state).
+   * - C3
+     - The first stage's gain at the latch's start is lowest at sf, and the offset budget exceeds 1.3 mV there.
+     - Minor
+     - None within the topology. The sign margin rule holds at ss and fs, where the code gain is lowest.
+     - Budget by device: 1.43 mV at sf and 1.35 mV at ff (Comparator, Offset budget), and the offset run at sf and ff (Comparator, Offset at sf and ff).
+   * - C4
+     - The energy in real conversions is 0.98 to 1.18 pJ at tt against 1 pJ.
+     - Serious
+     - The tail capacitor was sized for the conversion's lowest common mode and the NOR latch pfets halved. The common-source reset of C6 then added the pair's channel charge at every strobe.
+     - comparator_energy: 1.43 pJ, not met, pending with three recorded attempts (doc/attempts/comparator_4.md to _6.md).
+   * - C5
+     - The first strobe after a long idle missed the 5 ns budget at ss with a floating common source.
+     - Minor
+     - COMMON is reset to VDD at every strobe, so the strobe after an idle starts from the same state as any other.
+     - Comparator bench: no error at any corner, residue about 0.015 mV.
+   * - C6
+     - With COMMON floating, the whole circuit read s = -16 to -12 two codes high at tt and s = -12 above -11 at ss, because a large input's channel charge stayed on the plates (note Floating common source leaves a strobe's channel charge on the plates).
+     - Serious
+     - COMMON is reset to VDD by its own pfet.
+     - dotproduct: code_error 1 at tt and no falling step at any corner. lsb: the DAC unit after the full-scale strobe equals the unit after no input (22.53 mV).

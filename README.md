@@ -2,7 +2,7 @@
 
 SYLMAC is a signed binary dot-product column for the SKY130 process. It stores sixteen weights w(i) = +1 or -1 in voltage-divider-bias current-source 10T cells, takes sixteen binary inputs X(i) and returns the dot product s = sum of w(i) X(i) as a 5-bit two's-complement code 150 ns after evaluation starts, on a 50 MHz clock and a 1.62 to 1.98 V supply that it may share with noisy column logic. It is meant for the feature layer of an image sensor, next to the pixel columns.
 
-The active inputs raise their wordlines together for one clock period. Every matching cell discharges BL and every opposed cell discharges BLB by one count (about 23 mV at typical), so the bitline difference carries s and common-mode movement cancels. The pair is sampled onto a differential capacitor DAC and converted by a StrongARM comparator under a synchronous SAR sequencer.
+The active inputs raise their wordlines together for one clock period. Every matching cell discharges BL and every opposed cell discharges BLB by one count (about 23 mV at typical), so the bitline difference carries s and common-mode movement cancels. The pair is sampled onto a differential capacitor DAC and converted by a double-tail comparator under a synchronous SAR sequencer.
 
 ```
  X[15:0] START WE WADDR[3:0] WDIN CLK RST_N            CODE[4:0] DONE READY
@@ -18,54 +18,59 @@ The active inputs raise their wordlines together for one clock period. Every mat
 
 ## Results
 
-The column (sixteen bitcell10t and the precharge) and the wordline array are drawn, and every bench that uses them simulates their extracted netlists. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit bbd96e9 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
+The column (sixteen bitcell10t and the precharge) and the wordline array are drawn, and every bench that uses them simulates their extracted netlists. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit CIRUN (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
 
 | Row | Limit | Result | Bench and corners | Netlist |
 |---|---|---|---|---|
 | function_typical | 0 bit errors | 0 | function, tt | extracted column and wordline array |
 | function_corners | 0 bit errors | 0 at each corner | function, all five corners | extracted column and wordline array |
-| code_error | at most 1 code | 1: s = -16 to -5 read one high, every other code equals min(s, 15) | dotproduct, tt | extracted column and wordline array |
+| code_error | at most 1 code | 1: s = -16, -14, -12, -10, -8, -6, -4 and -2 read one high, s = 0, +2, +6 and +8 one high and s = +16 one low, every other code equals min(s, 15) | dotproduct, tt, reltol 1e-3 | extracted column and wordline array |
 | sign | 0 values | 0 at each corner | dotproduct, all five corners | extracted column and wordline array |
 | monotonic | 0 steps | 0 at each corner | dotproduct, all five corners | extracted column and wordline array |
 | disturb | 0 flipped bits | 0 in every sample; lowest stored-high node 1.77 V at ff and 1.47 V at ss | disturb, ff and ss, 30 mismatch samples each | extracted column and wordline array |
-| column_disturb (drawn column) | 0 flipped bits | 0 in every sample; lowest stored-high node 1.77 V at ff and 1.47 V at ss | disturb, ff and ss, 30 samples, `signoff/column.toml` | extracted column and wordline array |
-| column_wordline_start (project) | at least 0.99 VWL | 0.99944 at ff and 0.99896 at ss, lowest wordline of all sixteen | the same | extracted column and wordline array |
-| column_line_low (project) | above VWL | 679 mV above at ff and 469 mV above at ss | the same | extracted column and wordline array |
+| column_disturb (drawn column) | 0 flipped bits | COLDISTURB | disturb, ff and ss, 30 samples, `signoff/column.toml` | extracted column and wordline array |
+| column_wordline_start (project) | at least 0.99 VWL | COLWL | the same | extracted column and wordline array |
+| column_line_low (project) | above VWL | COLLINE | the same, each line loaded by a stand-in of the measured C(top) | extracted column and wordline array |
+| column_line_low_crossing (project) | above VWL | COLCROSS | disturb, ff at 1.62 V and 85 C, nominal die | extracted column and wordline array |
 | ripple_zero | at most 0.5 LSB | 0.002 LSB | ripple, tt | extracted column and wordline array |
-| ripple_plus8, ripple_minus8 | at most 1 LSB | 0.012 and 0.011 LSB | ripple, tt | extracted column and wordline array |
+| ripple_plus8, ripple_minus8 | at most 1 LSB | 0.022 and 0.022 LSB | ripple, tt | extracted column and wordline array |
 | conversion_time | at most 200 ns | 149.9 ns, every decision resolved | latency, ss at -40 C and 85 C | extracted column and wordline array |
-| analog_power | at most 50 uW | 43.2 uW with every input active (VDD 38.8, VWL 3.9, VREF 0.5 uW) | power, tt | extracted column and wordline array |
-| standby_current | at most 5 uA | 1.77 uA (VDD 1.71, VDDL 0.09, VWL and VREF below 0.03 uA) | standby, ff | extracted column and wordline array, sar_control as synthesized kit cells |
-| model_agreement | at most 0.5 LSB | 0.110 LSB | model, tt | model against extracted column and wordline array |
+| analog_power | at most 50 uW | 34.1 uW with every input active (VDD 29.8, VWL 3.9, VREF 0.3 uW) | power, tt | extracted column and wordline array |
+| standby_current | at most 5 uA | 1.74 uA | standby, ff | extracted column and wordline array, sar_control as synthesized kit cells |
+| model_agreement | at most 0.5 LSB | 0.116 LSB | model, tt | model against extracted column and wordline array |
 | read_snm (stretch) | at least 200 mV | 647 mV | snm, ss | cell schematic |
-| ripple rows at every corner (stretch) | 0.5 and 1 LSB | at most 0.022 LSB | ripple, all five corners | extracted column and wordline array |
-| read_access, write_access (reported) | | read 54 to 121 ns; write 21.1 to 24.4 ns, set by the rising stored node | access, all five corners | extracted column and wordline array |
+| ripple rows at every corner (stretch) | 0.5 and 1 LSB | at most 0.030 LSB | ripple, all five corners | extracted column and wordline array |
+| read_access, write_access (reported) | | read 55 to 123 ns; write 21.1 to 24.4 ns, set by the rising stored node | access, all five corners | extracted column and wordline array |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic | RTL in Icarus |
 | flow_setup, flow_hold, flow_route | no negative slack, 0 violations | 1.920 ns, 0.218 ns, 0 | flow, sky130hd slow and fast Liberty with 5 % derate | routed sar_control |
 | hold_margin (project) | at least 10 | 121 to 1833 | hold, sf and ff at 1.62 V and 1.98 V, 85 C | cell schematic |
 | hold_sag (project) | at most 10 % | 0.02 % after 1 ms | hold, sf and ff at 1.62 V and 1.98 V, 85 C | cell schematic |
 | vwl_rest (project) | at most 1 % | 0.0006 % at ff, below 0.00002 % elsewhere | rail, all five corners | extracted wordline array |
-| lsb_typed, vref_typed (project) | within 2 % | +0.02 % and +0.05 % | lsb, tt | extracted column and wordline array |
+| lsb_typed, vref_typed (project) | within 2 % | +0.006 % and -0.008 % | lsb, tt, reltol 1e-4 | extracted column and wordline array |
 | readback (project) | 0 rows | 0: every weight reads back after a 2 us clock stop | readback, ff | extracted column and wordline array, sar_control through d_cosim |
-| sign_mismatch (project) | 0 values | 0 in all 30 samples at fs and at ss; smallest input before the comparator 8.36 mV (fs) and 7.64 mV (ss) | sign_mismatch, fs and ss, 30 mismatch samples each | extracted column and wordline array |
-| model_sign_margin (project) | at least 5 sigma | 2.17 at ss and 2.66 at fs, not met: pending, out of reach with three recorded attempts | model, ss and fs | model, comparator offset run |
-| latency_sign (project) | 0 values | 0 at -40 C and 85 C | latency, ss at -40 C and 85 C | extracted column and wordline array |
+| sign_mismatch (project) | 0 values | 0 in all 30 samples at fs and at ss; smallest input before any strobe 9.21 mV (fs) and 8.32 mV (ss) | sign_mismatch, fs and ss, 30 mismatch samples each, reltol 1e-4 | extracted column and wordline array |
+| model_sign_margin (project) | at least 5 sigma | 7.42 at ss and 7.74 at fs | model, ss and fs | model, comparator offset run, DAC plate mismatch |
+| latency_sign (project) | 0 values | 0 at -40 C and 85 C | latency, ss at -40 C and 85 C, reltol 1e-4 | extracted column and wordline array |
 | latency_resolved (project) | 0 decisions | 0 at -40 C and 85 C, judged on the comparator's latch nodes | latency, ss at -40 C and 85 C | extracted column and wordline array |
-| power_split (project) | within 1 % | 0.000 %: the blocks add up to the supplies' 8.64 pJ per conversion | power, tt | extracted column and wordline array |
-| conversion_energy (project) | at most 8 pJ | 8.64 pJ, not met: pending | power, tt | extracted column and wordline array |
-| comparator_energy (project) | at most 1 pJ | 3.21 pJ, not met: pending | power, tt | extracted column and wordline array |
+| power_split (project) | within 1 % | 0.000 %: the blocks add up to the supplies' 6.82 pJ per conversion | power, tt | extracted column and wordline array |
+| conversion_energy (project) | at most 8 pJ | 6.82 pJ | power, tt | extracted column and wordline array |
+| comparator_energy (project) | at most 1 pJ | 1.43 pJ, not met: pending, out of reach with three recorded attempts | power, tt | extracted column and wordline array |
 
-The drawn column passes DRC in KLayout and in Magic and matches its schematic in LVS, and so do bitcell10t, the precharge, wl_driver and the wordline array on their own (`signoff run signoff/column.toml`, SIGNOFF PASS). The column is 13.8 um wide and 189 um long (2611 um2), and BL and BLB load 24.0 fF each in its extraction. The wordline array covers 3020 um2.
+The drawn column passes DRC in KLayout and in Magic and matches its schematic in LVS, and so do bitcell10t, the precharge, wl_driver and the wordline array on their own (`signoff run signoff/column.toml`, COLVERDICT). The column is 13.8 um wide and 189 um long (2611 um2), and BL and BLB load 24.0 fF each in its extraction. The wordline array covers 3020 um2.
 
 SYLMAC has no feedback amplifier and no self-biased block, so no stability or start-up row applies. VWL and VREF come from outside through the datasheet's 200 ohm. The cell's dividers hang from VDD through their diodes and are switched by the wordline, the comparator is a clocked latch, and the sampling switches and the DAC are switches driven by the sequencer.
 
-Other figures from the same CI run: the typical LSB is 22.94 mV and the DAC unit at VREF = 0.448 V is 22.96 mV, taken after a comparator strobe (lsb, tt). The sixteen-row wordline rise is 1.88 ns at fs (access), and VWL droops by 0.04 to 0.14 mV at the start of evaluation (dotproduct, all five corners). s = 0 reads 0 at every corner. The code gain against s runs from about 0.64 (ss) to 1.4 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. The comparator's offset run (model bench at tt, ss and fs) gives an offset sigma of 3.78 to 4.30 mV at the common mode of the sign decision and 2.34 to 2.68 mV at that of the last decision, with mean and history error together within 0.95 mV (Comparator, Offset where the conversion decides). The energy per conversion splits into the column 3.24 pJ, the comparator 3.21 pJ, the wordline array 1.14 pJ on VDD and 0.79 pJ on VWL, and the DAC, sampling switches and write driver 0.26 pJ (power, tt).
+The comparator is a double-tail latch whose offset is set by its input pair (Comparator). Its offset run (model bench at tt, ss and fs) gives an offset sigma of 1.13 to 1.23 mV at the common mode of the sign decision and 1.08 to 1.20 mV at that of the last decision, with mean and history error together within 0.49 mV, where the StrongARM before it gave 3.8 to 4.3 mV. Its estimated noise is 0.12 to 0.17 mV rms (comparator_noise in the model bench). The energy per conversion splits into the column 3.24 pJ, the comparator 1.43 pJ, the wordline array 1.14 pJ on VDD and 0.79 pJ on VWL, and the DAC, sampling switches and write driver 0.22 pJ (power, tt).
 
-Block figures from benches that CI does not run, run at commit f931208 on the schematics: the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners (`make cell-current`), with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_spread, tt). The comparator decides within 3.7 ns at every corner for a 1.5 mV input (comparator, each corner), with an estimated noise of 0.2 mV rms (comparator_noise, tt). Every block also works at the crossings of the specification's ranges (Crossings, schematic, before the wordline array was drawn). The cdac bench, with the comparator on the top plates, gives a DAC unit of 22.64 mV and C(top) of 18.47 units at tt and the former VREF of 0.418 V (`signoff sim signoff/sylmac.toml cdac --corner tt` at commit e34fafd). The leakage bench compares one inv_1 and one dfrtp_1 in ngspice with the kit's Liberty at ff, 1.95 V, 100 C, where the Liberty lies 9 to 39 times above ngspice (`signoff sim signoff/sylmac.toml leakage --corner ff --at vdd=1.95 --at temp=100` at commit e205241, see Analog power).
+Other figures from the same CI run: the typical LSB is 22.53 mV and the DAC unit at VREF = 0.421 V is 22.53 mV, taken after a comparator strobe (lsb, tt). The sixteen-row wordline rise is 1.88 ns at fs (access), and VWL droops by 0.04 to 0.14 mV at the start of evaluation (dotproduct, all five corners). The code gain against s runs from about 0.64 (ss) to 1.4 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. With each line loaded by the measured C(top), the lowest line stays COLCROSSMV above VWL at ff, 1.62 V and 85 C, less than the 0.2 V that a larger LSB would need, so the LSB stays at 22.53 mV.
 
-Three double-tail comparators were tried as the StrongARM's successor and not kept (Comparator, Double-tail trials). The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
+The whole-circuit benches that judge only codes (dotproduct, function, ripple) run at ngspice's reltol of 1e-3, and at that tolerance a code near a threshold can differ by one from a run at 1e-4 (note Floating top plates at the default tolerance). The dotproduct row at tt reads s = 0 as +1 at 1e-3. The same bench at reltol 1e-4, on a copy of the deck run outside CI at commit fb1ed5a (`signoff sim` of a configuration that includes signoff/sylmac.toml), reads every code at tt exactly, code_error 0, and s = 0 as 0 at tt and at ff.
 
-`signoff run --release` was run on the same clone of commit bbd96e9 after the CI check. On signoff/column.toml it ends in SIGNOFF PASS. On signoff/sylmac.toml it ends in SIGNOFF OPEN (exit 0): 28 of 31 spec items pass, and model_sign_margin, conversion_energy and comparator_energy stand unmet and recorded as out of reach with three attempts each (doc/attempts). Four of the five planted faults are caught, and comparator_pair_width stays open, because its row model_sign_margin fails without it.
+Block figures from benches that CI does not run: the cell read current is 0.401 uA at tt and 0.67 to 1.29 times that over the corners (`make cell-current` at commit f931208), with a 1.4 to 1.7 % sigma over 64 cells in 5 mismatch samples (cell_spread, tt). The comparator bench reads every strobe right at every corner and decides a 1.5 mV input at 1.25 V within 7.2 ns at ss and 4.2 to 6.6 ns elsewhere (`signoff sim signoff/sylmac.toml comparator --corner C` at commit 9150b16). The cdac bench, with the comparator on the top plates, gives C(top) of 18.22 units at tt (`signoff sim signoff/sylmac.toml cdac --corner tt` at commit d577cb0). The comparator and the shortest whole-circuit bench, sign_mismatch, also work at the crossings of the specification's ranges (Crossings). The leakage bench compares one inv_1 and one dfrtp_1 in ngspice with the kit's Liberty at ff, 1.95 V, 100 C, where the Liberty lies 9 to 39 times above ngspice (`signoff sim signoff/sylmac.toml leakage --corner ff --at vdd=1.95 --at temp=100` at commit e205241, see Analog power).
+
+Two other successors of the StrongARM and three double-tail trials before them were tried and not kept (Comparator, Candidates weighed, and doc/attempts). The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
+
+RELEASE
 
 ## Getting started
 
@@ -130,7 +135,7 @@ VWLR is labelled on its rail, so that benches can probe it as xwordlines.vwlr. `
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with column logic |
 | VDDL | supply | logic supply of the sequencer and interface buffers, same voltage as VDD |
 | VWL | reference in | compute wordline level, 0.85 V, through at most 200 ohm |
-| VREF | reference in | DAC reference, 0.448 V, through at most 200 ohm |
+| VREF | reference in | DAC reference, 0.421 V, through at most 200 ohm |
 | CLK | in | 50 MHz; may stop only while the sequencer is idle |
 | RST_N | in | asynchronous reset, active low, forces idle |
 | START | in | begins a conversion with X sampled at the same rising edge |
@@ -156,7 +161,7 @@ A conversion takes ten clock cycles, C0 to C9, so back-to-back conversions run a
 | C8 rise | CODE is registered, DONE rises, SAMPLE closes and precharge starts |
 | C9 | precharge; READY is high |
 
-The sign decision sees the sampled difference raised by a quarter of an LSB, and every later decision sees it raised by three quarters, because the bit-3 groups are 7.5 units on TOPP and 8.5 units on TOPN. With a gain g of DAC units per count the code is therefore min(-1, floor(g s + 0.75)) when g s + 0.25 is negative and floor(g s + 0.75) otherwise, clipped to 15. s = +1 and s = -1 then keep their sign down to a gain of 0.25. At typical, with VREF taken from the lsb bench after a comparator strobe, every positive code is exact and s = -16 to -5 read one code high, because the StrongARM's history after a negative sign decision lowers the gain of negative values to about 0.94, against about 0.97 for positive ones (see the note DAC step after a comparator strobe).
+The sign decision sees the sampled difference raised by a quarter of an LSB, and every later decision sees it raised by three quarters, because the bit-3 groups are 7.5 units on TOPP and 8.5 units on TOPN. With a gain g of DAC units per count the code is therefore min(-1, floor(g s + 0.75)) when g s + 0.25 is negative and floor(g s + 0.75) otherwise, clipped to 15. s = +1 and s = -1 then keep their sign down to a gain of 0.25. At typical, with VREF taken from the lsb bench after a comparator strobe, every code lies within one of min(s, 15). The codes that are one off sit at values whose residue lies within a few millivolts of a threshold, where the strobe's kick through the DAC state (about 3 mV after the bit-3 step) and the simulator's tolerance decide them (Comparator, Kick through the DAC state).
 
 ## Layout of the repository
 

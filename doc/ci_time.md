@@ -171,3 +171,11 @@ Three changes kept it below the 206 CPU-minutes of commit 52772b8 with more in i
 
 On 2 cores the same work needs about 87 minutes of CPU time per core, so about 90 to 100 minutes with the build and the flow, an estimate against the 120 minutes that a landing may take.
 
+
+## The double-tail comparator and the tolerance of the floating plates
+
+The decks that judge decisions or steps on the floating top plates now run at reltol 1e-4 (note Floating top plates at the default tolerance): the comparator offset run inside the model bench, the lsb and cdac benches, sign_mismatch and latency. The offset run and the lsb bench took the same time at either tolerance (6.3 CPU-minutes for two samples of the offset run at tt, commits 27dfe8c and d929bde). One sign_mismatch run of the nominal die at fs took 17.95 s of user time at 1e-3 and 31.84 s at 1e-4, run side by side at a load of about 5 (commit fb1ed5a), so the 60 samples of the row cost about 14 CPU-minutes more. The dotproduct sweep at tt took 254 s at 1e-3 and 466 s at 1e-4 side by side (commit 25aa7f8), so it stays at 1e-3 with function, ripple, power, standby and readback.
+
+In `signoff run signoff/sylmac.toml` at commit 9150b16, with other jobs of up to four ngspice runs beside it, the run folders' times summed per bench to about 45 minutes for sign_mismatch (60 runs), 32 for dotproduct, 28 for function, 27 for disturb, 20 for ripple, 15 for the model bench (three corners, of wall time, with up to four decks at once) and 7 for latency. The spec check took 1568 s and the six planted faults 572 s, and the command used 212 CPU-minutes (209.7 user and 2.3 system). The faults now rerun the model bench twice (comparator_pair_width is caught and counted) and latency four times at reltol 1e-4.
+
+CIRESULT

@@ -33,3 +33,18 @@ The locked corners pair slow devices with cold and the low supply, and fast devi
 No block stopped working or missed a row at a crossing. Two figures move far enough to note. At ff_hot_low the LSB is 1.49 times typical and sixteen counts take the line to 1.09 V, which is still 0.24 V above VWL, so the stored-high access devices stay off. The sixteen-row wordline rise takes up to 3.7 ns at sf_cold_low against 1.8 ns at fs, because sf slows the pfet that pulls each wordline up, and it still ends well inside the 10 ns between the wordline rise and the start of evaluation.
 
 These runs were made before the wordline array was drawn and before VREF became 0.448 V, and were not repeated. benches/crossings.toml still simulates every block from its schematic, and since the wordline array's wire estimate left spice/wire_loads.spice its crossing runs carry no wordline wire load.
+
+## The double-tail comparator and the sign at the crossings
+
+The comparator was replaced after the runs above, so its block bench and the shortest whole-circuit bench, sign_mismatch on the nominal die, were run at every crossing with `signoff sim benches/crossings.toml BENCH --corner CROSSING` at commit fb1ed5a. Both simulate every block from its schematic, the column included, with estimated wire loads, and sign_mismatch runs at reltol 1e-4. `make crossings` now runs sign_mismatch too.
+
+| Block | Bench and figure | ss_cold_high | ff_hot_low | ff_rc_high | ss_rc_low | sf_cold_low | fs_hot_high | Result |
+|---|---|---|---|---|---|---|---|---|
+| comparator | comparator, wrong decisions of 20 | 0 | 0 | 0 | 0 | 0 | 0 | works |
+| comparator | comparator, decision time for 1.5 mV (ns) | 6.02 | 4.82 | 3.48 | 9.34 | 5.78 | 5.16 | every strobe resolved within the 9.8 ns high half |
+| comparator | comparator, supply current with CLK low (uA) | 0.00004 | 0.0070 | 0.0082 | 0.00002 | 0.00002 | 0.013 | no static current |
+| whole circuit | sign_mismatch, s = +1 and -1 with the wrong sign | 0 | 0 | 0 | 0 | 0 | 0 | works |
+| whole circuit | sign_mismatch, smallest input before any strobe of the s = +1 conversion (mV) | 9.41 | 4.82 | 4.14 | 7.52 | 1.20 | 8.38 | |
+| whole circuit | sign_mismatch, the same for the s = -1 conversion (mV) | 9.41 | 4.82 | 15.4 | 15.2 | 12.1 | 14.8 | |
+
+The comparator's worst decision is the bench's 1.5 mV input at a 1.25 V common mode, below the lowest common mode of a conversion at these supplies. At ss_rc_low it takes 9.34 ns, within 0.5 ns of the end of the high half, so that crossing is the one to watch if the tail changes. The sign of s = +1 and -1 holds at every crossing. The smallest input of a conversion is taken over all five strobes, so at the large gains of sf_cold_low and ff_rc_high it falls at a code boundary of the s = +1 conversion, not at its sign.

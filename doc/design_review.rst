@@ -282,7 +282,7 @@ Three plans were reviewed after the table above: deciding off the rail with a co
      - A 35 mV LSB leaves the lowest line 82 mV above VWL at ff, 1.62 V, 85 C.
      - Minor
      - The LSB stays at most 25 mV, and the headroom is stated at ff and at that crossing on a correctly loaded line.
-     - column_line_low and column_line_low_crossing: 530 mV at ff and 135 mV at ff, 1.62 V, 85 C above VWL at an LSB of 22.53 mV, so the LSB cannot grow within the 0.2 V rule.
+     - column_line_low and column_line_low_crossing: 523 mV at ff (lowest of 30 samples) and 135 mV at ff, 1.62 V, 85 C above VWL at an LSB of 22.53 mV (CI run of commit b3e1bde), so the LSB cannot grow within the 0.2 V rule.
    * - R39
      - The wordline-fall charge is not timed by a replica, so the code gain stays outside 10 % at ss and ff.
      - Serious

@@ -18,20 +18,20 @@ The active inputs raise their wordlines together for one clock period. Every mat
 
 ## Results
 
-The column (sixteen bitcell10t and the precharge) and the wordline array are drawn, and every bench that uses them simulates their extracted netlists. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit CIRUN (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
+The column (sixteen bitcell10t and the precharge) and the wordline array are drawn, and every bench that uses them simulates their extracted netlists. The other blocks are simulated from their schematics, with estimated wire loads on the links between blocks that are not drawn. signoff's report says "met on the schematic" for these rows, because not every block is drawn. The figures below come from the CI run of commit b3e1bde (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside `.ci/run`), unless a row names another run. Rows on the cell alone (hold, snm) simulate the bitcell10t schematic.
 
 | Row | Limit | Result | Bench and corners | Netlist |
 |---|---|---|---|---|
 | function_typical | 0 bit errors | 0 | function, tt | extracted column and wordline array |
 | function_corners | 0 bit errors | 0 at each corner | function, all five corners | extracted column and wordline array |
-| code_error | at most 1 code | 1: s = -16, -14, -12, -10, -8, -6, -4 and -2 read one high, s = 0, +2, +6 and +8 one high and s = +16 one low, every other code equals min(s, 15) | dotproduct, tt, reltol 1e-3 | extracted column and wordline array |
+| code_error | at most 1 code | 1: s = -16, -14, -12, -11, -10, -8, -6, -4, -2, 0, +2, +6 and +8 read one high, every other code equals min(s, 15) | dotproduct, tt, reltol 1e-3 | extracted column and wordline array |
 | sign | 0 values | 0 at each corner | dotproduct, all five corners | extracted column and wordline array |
 | monotonic | 0 steps | 0 at each corner | dotproduct, all five corners | extracted column and wordline array |
 | disturb | 0 flipped bits | 0 in every sample; lowest stored-high node 1.77 V at ff and 1.47 V at ss | disturb, ff and ss, 30 mismatch samples each | extracted column and wordline array |
-| column_disturb (drawn column) | 0 flipped bits | COLDISTURB | disturb, ff and ss, 30 samples, `signoff/column.toml` | extracted column and wordline array |
-| column_wordline_start (project) | at least 0.99 VWL | COLWL | the same | extracted column and wordline array |
-| column_line_low (project) | above VWL | COLLINE | the same, each line loaded by a stand-in of the measured C(top) | extracted column and wordline array |
-| column_line_low_crossing (project) | above VWL | COLCROSS | disturb, ff at 1.62 V and 85 C, nominal die | extracted column and wordline array |
+| column_disturb (drawn column) | 0 flipped bits | 0 in every sample; lowest stored-high node 1.77 V at ff and 1.47 V at ss | disturb, ff and ss, 30 samples, `signoff/column.toml` | extracted column and wordline array |
+| column_wordline_start (project) | at least 0.99 VWL | 0.99944 at ff and 0.99896 at ss, lowest wordline of all sixteen | the same | extracted column and wordline array |
+| column_line_low (project) | above VWL | 523 mV above at ff and 396 mV above at ss | the same, each line loaded by a stand-in of the measured C(top) | extracted column and wordline array |
+| column_line_low_crossing (project) | above VWL | 135 mV above | disturb, ff at 1.62 V and 85 C, nominal die | extracted column and wordline array |
 | ripple_zero | at most 0.5 LSB | 0.002 LSB | ripple, tt | extracted column and wordline array |
 | ripple_plus8, ripple_minus8 | at most 1 LSB | 0.022 and 0.022 LSB | ripple, tt | extracted column and wordline array |
 | conversion_time | at most 200 ns | 149.9 ns, every decision resolved | latency, ss at -40 C and 85 C | extracted column and wordline array |
@@ -56,13 +56,13 @@ The column (sixteen bitcell10t and the precharge) and the wordline array are dra
 | conversion_energy (project) | at most 8 pJ | 6.82 pJ | power, tt | extracted column and wordline array |
 | comparator_energy (project) | at most 1 pJ | 1.43 pJ, not met: pending, out of reach with three recorded attempts | power, tt | extracted column and wordline array |
 
-The drawn column passes DRC in KLayout and in Magic and matches its schematic in LVS, and so do bitcell10t, the precharge, wl_driver and the wordline array on their own (`signoff run signoff/column.toml`, COLVERDICT). The column is 13.8 um wide and 189 um long (2611 um2), and BL and BLB load 24.0 fF each in its extraction. The wordline array covers 3020 um2.
+The drawn column passes DRC in KLayout and in Magic and matches its schematic in LVS, and so do bitcell10t, the precharge, wl_driver and the wordline array on their own (`signoff run signoff/column.toml`, SIGNOFF PASS). The column is 13.8 um wide and 189 um long (2611 um2), and BL and BLB load 24.0 fF each in its extraction. The wordline array covers 3020 um2.
 
 SYLMAC has no feedback amplifier and no self-biased block, so no stability or start-up row applies. VWL and VREF come from outside through the datasheet's 200 ohm. The cell's dividers hang from VDD through their diodes and are switched by the wordline, the comparator is a clocked latch, and the sampling switches and the DAC are switches driven by the sequencer.
 
-The comparator is a double-tail latch whose offset is set by its input pair (Comparator). Its offset run (model bench at tt, ss and fs) gives an offset sigma of 1.13 to 1.23 mV at the common mode of the sign decision and 1.08 to 1.20 mV at that of the last decision, with mean and history error together within 0.49 mV, where the StrongARM before it gave 3.8 to 4.3 mV. Its estimated noise is 0.12 to 0.17 mV rms (comparator_noise in the model bench). The energy per conversion splits into the column 3.24 pJ, the comparator 1.43 pJ, the wordline array 1.14 pJ on VDD and 0.79 pJ on VWL, and the DAC, sampling switches and write driver 0.22 pJ (power, tt).
+The comparator is a double-tail latch whose offset is set by its input pair (Comparator). Its offset run (model bench at tt, ss and fs) gives an offset sigma of 1.13 to 1.23 mV at the common mode of the sign decision and 1.08 to 1.20 mV at that of the last decision, with mean and history error together within 0.47 mV, where the StrongARM before it gave 3.8 to 4.3 mV. Its estimated noise is 0.12 to 0.17 mV rms (comparator_noise in the model bench). The energy per conversion splits into the column 3.24 pJ, the comparator 1.43 pJ, the wordline array 1.14 pJ on VDD and 0.79 pJ on VWL, and the DAC, sampling switches and write driver 0.22 pJ (power, tt).
 
-Other figures from the same CI run: the typical LSB is 22.53 mV and the DAC unit at VREF = 0.421 V is 22.53 mV, taken after a comparator strobe (lsb, tt). The sixteen-row wordline rise is 1.88 ns at fs (access), and VWL droops by 0.04 to 0.14 mV at the start of evaluation (dotproduct, all five corners). The code gain against s runs from about 0.64 (ss) to 1.4 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. With each line loaded by the measured C(top), the lowest line stays COLCROSSMV above VWL at ff, 1.62 V and 85 C, less than the 0.2 V that a larger LSB would need, so the LSB stays at 22.53 mV.
+Other figures from the same CI run: the typical LSB is 22.53 mV and the DAC unit at VREF = 0.421 V is 22.53 mV, taken after a comparator strobe (lsb, tt). The sixteen-row wordline rise is 1.88 ns at fs (access), and VWL droops by 0.04 to 0.14 mV at the start of evaluation (dotproduct, all five corners). The code gain against s runs from about 0.64 (ss) to 1.4 (ff) of typical, so codes away from zero differ from s at the corners other than tt, where no code-error limit applies. With each line loaded by the measured C(top), the lowest line stays 135 mV above VWL at ff, 1.62 V and 85 C (and 523 mV at ff), less than the 0.2 V that a larger LSB would need, so the LSB stays at 22.53 mV.
 
 The whole-circuit benches that judge only codes (dotproduct, function, ripple) run at ngspice's reltol of 1e-3, and at that tolerance a code near a threshold can differ by one from a run at 1e-4 (note Floating top plates at the default tolerance). The dotproduct row at tt reads s = 0 as +1 at 1e-3. The same bench at reltol 1e-4, on a copy of the deck run outside CI at commit fb1ed5a (`signoff sim` of a configuration that includes signoff/sylmac.toml), reads every code at tt exactly, code_error 0, and s = 0 as 0 at tt and at ff.
 
@@ -88,7 +88,7 @@ Run the tests (measurement code and the sequencer's testbench and reset test):
 make test
 ```
 
-Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the layouts of the column and the wordline array first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column and wordline array. `.ci/run` does the whole check that CI runs. In the CI run of commit bbd96e9, on a clean clone with shared/ beside it, an empty HOME and nothing else running, it took 25 minutes on 8 cores and 174 CPU-minutes (171 user and 2 system, from `time .ci/run`), with the model bench and its comparator offset run at tt, ss and fs and 30 sign samples at fs and ss. A last run, of commit 6cfdf95 (one unused constant less in the measurement code), took 23 minutes and 162 CPU-minutes (160 user and 2 system) and gave every figure of the sign-off report the same. The run of commit 52772b8 took 34 minutes and 206 CPU-minutes. The cost of each bench is given in CI time.
+Both commands install the Python packages that they need and build the netlists, the stimulus, the sequencer, its synthesized netlist and the layouts of the column and the wordline array first. `signoff run signoff/sylmac.toml` runs every bench at its corners, and `signoff run signoff/column.toml` checks the drawn column and wordline array. `.ci/run` does the whole check that CI runs. In the CI run of commit b3e1bde, on a clean clone with shared/ beside it, an empty HOME and nothing else running for all but its first minute, it took 39 minutes 53 s on 8 cores and 240 CPU-minutes (237.7 user and 2.7 system, from `time .ci/run`). That misses the project's budget of 200 CPU-minutes by 20 % and leaves 7 s under the 40 minutes. The rise from the 162 to 174 CPU-minutes of the StrongARM's runs comes from sign_mismatch and latency at reltol 1e-4, from whole-circuit runs about 30 % slower with the new comparator, and from the comparator_pair_width fault, now caught, which reruns the model bench at ss and fs. On 2 cores the same work needs about 120 minutes of CPU time per core, at the limit of 120 minutes that a landing may take, so the CPU time must come down before more benches are added (CI time, The double-tail comparator). The cost of each bench is given in CI time.
 
 The block benches at the crossings of the specification's ranges run with `make crossings`, outside CI.
 

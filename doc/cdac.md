@@ -2,9 +2,9 @@
 
 The sampling path copies the bitline pair onto two capacitor arrays and then resolves the code by moving their bottom plates. While SAMPLE is high, sample_switch connects BLB to TOPP and BL to TOPN, and every bottom plate sits at VREF. When SAMPLE falls, the top plates hold the line voltages. DOFS then lowers TOPN by a quarter LSB, so the sign decision sees s + 0.25. After each comparator decision the higher side moves its next group from VREF to VSS, which lowers that top plate by the group's weight. The bit-3 groups are unequal, 7.5 units on TOPP and 8.5 units on TOPN, so whichever side moves after the sign decision, the difference gains another half LSB. The later decisions therefore see s + 0.75, and the groups of bits 2 to 0 (4, 2, 1 units) are equal on both sides.
 
-The split keeps both single-row values away from their thresholds. With code gain g at a corner, s = -1 is decided by the sign comparison with a margin of (g - 0.25) LSB, and s = +1 by the last comparison with a margin of (g - 0.25) LSB as well. With one offset of half an LSB both margins were (g - 0.5) LSB. With a gain of exactly one the code is s for every s except +16, which gives 15, and the quarter LSB keeps s = 0 off a tie. In the whole circuit at tt the codes of s = +5 to +14 read one high (dotproduct, tt, schematic), because there the sampled difference lies 0.25 to 0.5 LSB above s DAC units, which the half-LSB offset used to absorb. The code error stays within the specification's limit of one code.
+The split keeps both single-row values away from their thresholds. With code gain g at a corner, s = -1 is decided by the sign comparison with a margin of (g - 0.25) LSB, and s = +1 by the last comparison with a margin of (g - 0.25) LSB as well. With one offset of half an LSB both margins were (g - 0.5) LSB. With a gain of exactly one the code is s for every s except +16, which gives 15, and the quarter LSB keeps s = 0 off a tie. In the whole circuit at tt thirteen values read one code high, s = 0 among them (dotproduct, tt, extracted column and wordline array, reltol 1e-3, CI run of commit b3e1bde, listed in SYLMAC datasheet, Using SYLMAC). The code error stays within the specification's limit of one code.
 
-A group of n units moves the differential top-plate voltage by n x VREF x Cu / C(top), where C(top) is the whole held top-plate node, including the comparator's inputs. With the typed VREF of 0.418 V the typical step is 22.64 mV per unit in the cdac bench. VREF must be set so that this step equals the column's typical LSB, using VREF = LSB x C(top) / Cu.
+A group of n units moves the differential top-plate voltage by n x VREF x Cu / C(top), where C(top) is the whole held top-plate node, including the comparator's inputs. VREF must be set so that this step equals the column's typical LSB, using VREF = LSB x C(top) / Cu. The typed VREF of 0.421 V and LSB of 22.53 mV come from the lsb bench, which takes the DAC unit after a comparator strobe as a conversion does and reads 22.53 mV per unit at that VREF (tt, extracted column and wordline array, CI run of commit b3e1bde).
 
 ## Ports
 
@@ -31,11 +31,11 @@ The wider switch injects more charge. The injection is common-mode in a symmetri
 
 ## DAC switch
 
-Both switches are nfets, because VREF (about 0.25 V) is too low for a pfet. Their gates REF_ON and GND_ON come from two skewed inverters with a strong nfet and a weak, long pfet, so each gate falls at once and rises late. REF_ON is driven from CTRL and GND_ON from CTRL through a plain inverter. On either edge the switch that turns off is released first, which keeps VREF from being shorted to VSS.
+Both switches are nfets, because VREF (0.421 V) is too low for a pfet. Their gates REF_ON and GND_ON come from two skewed inverters with a strong nfet and a weak, long pfet, so each gate falls at once and rises late. REF_ON is driven from CTRL and GND_ON from CTRL through a plain inverter. On either edge the switch that turns off is released first, which keeps VREF from being shorted to VSS.
 
 | Device | Type | W/L (um) | Reason |
 |---|---|---|---|
-| M1 | nfet_01v8 | 1 / 0.15 | Switch to VREF, same as M2 because VREF is only 0.25 V above VSS |
+| M1 | nfet_01v8 | 1 / 0.15 | Switch to VREF, same as M2 because VREF is only 0.42 V above VSS |
 | M2 | nfet_01v8 | 1 / 0.15 | Switch to VSS. The 8-unit step settles to 0.1 LSB in 1.7 ns at ss. |
 | M3, M4 | pfet, nfet | 0.84, 0.42 / 0.15 | Plain inverter for CTRL_N |
 | M5, M7 | pfet_01v8 | 0.42 / 0.5 | Weak pull-up, late rise of REF_ON and GND_ON |
@@ -45,7 +45,7 @@ One cell serves every group. It is sized for the 8-unit group (0.225 pF), and th
 
 ## Capacitor array
 
-Every capacitor is its own sky130_fd_pr__cap_mim_m3_1 instance, with c0 (the top plate) on TOPP or TOPN. The unit Cu is W = L = 3.6 um, which is 28.1 fF in the kit model at typical. Each group shares one dac_switch.
+Every capacitor is its own sky130_fd_pr__cap_mim_m3_1 instance, with c0 (the top plate) on TOPP or TOPN. The unit Cu is W = L = 3.6 um, which is 28.7 fF in the kit model at typical. Each group shares one dac_switch.
 
 | Group | Units on TOPP | Units on TOPN | Control on TOPP | Control on TOPN |
 |---|---|---|---|---|
@@ -56,15 +56,15 @@ Every capacitor is its own sky130_fd_pr__cap_mim_m3_1 instance, with c0 (the top
 | Dummy | 1.75 | 0.75 | tied to VSS | tied to VSS |
 | Offset | 0.25 | 0.25 | tied to VSS | DOFS |
 
-A unit is a 3.6 x 3.6 um plate, a half unit a 2.5 x 2.5 um plate and a quarter unit a 1.7 x 1.7 um plate. Each side holds 15 units, two half units and two quarter units, so both top plates see the same capacitance and the same edge effects at every corner. The dummies and the offset twin on TOPP are never switched. They keep their bottom plates at VREF through their own dac_switch, so both top plates also see the same switch diffusion. C(top) is 18.47 Cu (519 fF) at typical with the comparator on the plates. The array gives 16.5 Cu, and the comparator's inputs and the switch diffusions add the rest.
+A unit is a 3.6 x 3.6 um plate, a half unit a 2.5 x 2.5 um plate and a quarter unit a 1.7 x 1.7 um plate. Each side holds 15 units, two half units and two quarter units, so both top plates see the same capacitance and the same edge effects at every corner. The dummies and the offset twin on TOPP are never switched. They keep their bottom plates at VREF through their own dac_switch, so both top plates also see the same switch diffusion. C(top) is 18.22 Cu at typical with the comparator on the plates (`signoff sim signoff/sylmac.toml cdac --corner tt` at commit d577cb0, schematic). The array gives 16.5 Cu, and the comparator's inputs and the switch diffusions add the rest.
 
 ### VREF decoupling
 
-The reference reaches the IP through 200 ohm. Inside a conversion the largest draw comes at the bit-3 step, when the 8 or 9 units still at VREF on that side follow their top plate down by 8.5 or 7.5 LSB and pull about 29 fC from VREF. The decoupling capacitor was sized to keep this peak below one LSB on VREF (at least 2 pF), while 200 ohm times the capacitance stays under a twentieth of the 10 ns half period. Three MIM plates of 20 x 20 um give 2.44 pF and a recovery time constant of 0.49 ns. A MIM capacitor is used because VREF lies below the nfet threshold, so an nfet gate capacitor would be depleted. The reset before evaluation draws more (up to about 0.11 pC) but recovers with the same time constant while precharge still holds the lines.
+The reference reaches the IP through 200 ohm. Inside a conversion the largest draw comes at the bit-3 step, when the 8 or 9 units still at VREF on that side follow their top plate down by 8.5 or 7.5 LSB and pull about 29 fC from VREF at the former VREF of 0.256 V. The decoupling capacitor was sized to keep this peak below one LSB on VREF (at least 2 pF), while 200 ohm times the capacitance stays under a twentieth of the 10 ns half period. Three MIM plates of 20 x 20 um give 2.44 pF and a recovery time constant of 0.49 ns. A MIM capacitor is used because VREF lies below the nfet threshold, so an nfet gate capacitor would be depleted. The reset before evaluation draws more (up to about 0.11 pC at that VREF) but recovers with the same time constant while precharge still holds the lines. Neither charge was recomputed for the present VREF.
 
 ## Testbench
 
-The testbench (bench cdac) drives BL and BLB through 200 ohm, each line with a 50 fF MIM capacitor for the bare bitline. VREF comes through the datasheet's 200 ohm from the typed VREF of the shared levels (0.418 V). SAMPLE, DOFS and the DAC inputs are driven by sky130_fd_sc_hd__buf_2 cells from 150 ps edges on the 20 ns schedule of the sequencer. The top plates are loaded by the project's comparator itself, instantiated by name, so that the bench always holds the present design. Its clock comes through a sky130_fd_sc_hd__buf_2, as CMP_CLK does from the sequencer, and it is high for the first half of each of the five compare cycles. Its outputs are loaded by one sky130_fd_sc_hd__buf_1 each, like the sequencer's input buffers.
+The testbench (bench cdac) drives BL and BLB through 200 ohm, each line with a 50 fF MIM capacitor for the bare bitline. VREF comes through the datasheet's 200 ohm from the typed VREF of the shared levels (0.421 V). SAMPLE, DOFS and the DAC inputs are driven by sky130_fd_sc_hd__buf_2 cells from 150 ps edges on the 20 ns schedule of the sequencer. The top plates are loaded by the project's comparator itself, instantiated by name, so that the bench always holds the present design. Its clock comes through a sky130_fd_sc_hd__buf_2, as CMP_CLK does from the sequencer, and it is high for the first half of each of the five compare cycles. Its outputs are loaded by one sky130_fd_sc_hd__buf_1 each, like the sequencer's input buffers.
 
 | Time (ns) | Event |
 |---|---|
@@ -106,7 +106,7 @@ Every difference is read 0.1 ns before a rising edge of the comparator clock, wh
 
 ## Results
 
-The figures come from the schematic, without mismatch, with `signoff sim signoff/sylmac.toml cdac --corner CORNER`, tt at commit e34fafd and the other corners at commit c4cbad5, whose bench and circuits are the same. Each corner took about 20 CPU-seconds. The former bench, with a 2.4/0.5 um nfet gate on each plate in place of the comparator and VREF at 0.256 V, is shown for comparison at tt (same command at commit 2f92320).
+The figures come from the schematic, without mismatch, with `signoff sim signoff/sylmac.toml cdac --corner CORNER`, tt at commit e34fafd and the other corners at commit c4cbad5, whose bench and circuits are the same. They were taken with the StrongARM comparator on the plates and the VREF then typed, 0.418 V, and were not rerun on the double-tail comparator, apart from ctop_units at tt, which is 18.22 at commit d577cb0. Each corner took about 20 CPU-seconds. The former bench, with a 2.4/0.5 um nfet gate on each plate in place of the comparator and VREF at 0.256 V, is shown for comparison at tt (same command at commit 2f92320).
 
 | Figure | tt | ss | ff | sf | fs | Former bench, tt |
 |---|---|---|---|---|---|---|
@@ -130,14 +130,16 @@ The figures come from the schematic, without mismatch, with `signoff sim signoff
 | vref_kick_mv | 0.061 | 0.060 | 0.066 | 0.069 | 0.054 | below 0.001 |
 | write_kick_mv | 4.74 | 4.41 | 5.50 | 4.72 | 4.94 | 0.010 |
 
-C(top) is 9 % larger than the former bench gave, so at the typed VREF one unit is 22.64 mV, 0.5 % below the typed LSB of 22.76 mV. The groups of bits 2 to 0 keep their 4 : 2 : 1 ratio within 0.5 %. Every other figure moves because the comparator is not a passive load:
+With the StrongARM, C(top) was 9 % larger than the former bench gave, so at the VREF of that time one unit was 22.64 mV, 0.5 % below the LSB then typed of 22.76 mV. The groups of bits 2 to 0 kept their 4 : 2 : 1 ratio within 0.5 %. Every other figure moved because the StrongARM was not a passive load:
 
-- While it is latched, the comparator pulls the held difference by 45 mV (2 LSB). The pull is released when it resets, but the step taken across the first held strobe (step3_mv) still shows 7.71 units where the array gives 7.5, and the TOPN plate, which is not switched, falls by 8.1 mV over that step. The bit-3 split therefore adds 0.975 LSB after the sign decision instead of 1.0.
-- The residue depends on the comparator's state before the first held strobe. Without the lead strobe, the same bench gave msb_split_units 0.70, still_side_p3_mv -11.9 and offset_units 0.253 (see the note Comparator state before the first strobe).
-- A step settles in 3.1 to 5.2 ns over the corners, because the comparator's reset edge coincides with the DAC edge. The 10 ns half period leaves at least 4.8 ns of margin.
-- At ss the top plates lag the lines by 3.0 mV when SAMPLE opens (track_mv), against 0.5 mV in the former bench. The bench does not separate the comparator's input capacitance from the reset of the lead strobe 10 ns earlier as the cause.
-- offset_units reads 0.29 to 0.30 where the plate gives 0.25, and 0.253 without the lead strobe, so the extra part also comes from the comparator's state.
-- The write kick of 4.4 to 5.5 mV is taken with the comparator in reset and the plates held, where the former bench gave at most 0.16 mV. The write starts 5 ns after the comparator's last reset, and the bench does not separate the write from what the comparator still moves after that reset. The sequencer never writes while a sampled difference is held.
+- While it was latched, the StrongARM pulled the held difference by 45 mV (2 LSB). The pull was released when it reset, but the step taken across the first held strobe (step3_mv) still showed 7.71 units where the array gives 7.5, and the TOPN plate, which is not switched, fell by 8.1 mV over that step. The bit-3 split therefore added 0.975 LSB after the sign decision instead of 1.0.
+- The residue depended on the comparator's state before the first held strobe. Without the lead strobe, the same bench gave msb_split_units 0.70, still_side_p3_mv -11.9 and offset_units 0.253 (see the note Comparator state before the first strobe).
+- A step settled in 3.1 to 5.2 ns over the corners, because the comparator's reset edge coincided with the DAC edge. The 10 ns half period left at least 4.8 ns of margin.
+- At ss the top plates lagged the lines by 3.0 mV when SAMPLE opened (track_mv), against 0.5 mV in the former bench. The bench did not separate the comparator's input capacitance from the reset of the lead strobe 10 ns earlier as the cause.
+- offset_units read 0.29 to 0.30 where the plate gives 0.25, and 0.253 without the lead strobe, so the extra part also came from the comparator's state.
+- The write kick of 4.4 to 5.5 mV was taken with the comparator in reset and the plates held, where the former bench gave at most 0.16 mV. The write starts 5 ns after the comparator's last reset, and the bench did not separate the write from what the comparator still moved after that reset. The sequencer never writes while a sampled difference is held.
+
+The double-tail comparator returns every internal node to a rail at each reset. After a 250 mV input it leaves a residue of about 0.015 mV on the plates, where the StrongARM left 3.3 to 3.7 mV (comparator bench at commit 9150b16, Comparator, Decision time). Its channel charge still kicks the plates at the start of each strobe by an amount that depends on the DAC's state (Comparator, Kick through the DAC state).
 
 The figures below come from the former bench (nfet load, VREF at 0.256 V) and were not rerun on the present one. They are kept for the corner and crossing trends of the array and switches alone.
 

@@ -178,4 +178,4 @@ The decks that judge decisions or steps on the floating top plates now run at re
 
 In `signoff run signoff/sylmac.toml` at commit 9150b16, with other jobs of up to four ngspice runs beside it, the run folders' times summed per bench to about 45 minutes for sign_mismatch (60 runs), 32 for dotproduct, 28 for function, 27 for disturb, 20 for ripple, 15 for the model bench (three corners, of wall time, with up to four decks at once) and 7 for latency. The spec check took 1568 s and the six planted faults 572 s, and the command used 212 CPU-minutes (209.7 user and 2.3 system). The faults now rerun the model bench twice (comparator_pair_width is caught and counted) and latency four times at reltol 1e-4.
 
-CIRESULT
+`.ci/run` on a clean clone of commit b3e1bde, with shared/ beside it and an empty HOME, took 39 minutes 53 s on 8 cores and 240 CPU-minutes (237.7 user and 2.7 system, from `time`). The last corner of `make model-report` ran beside it for its first minute, and nothing else after that. The column configuration took about 2 minutes, the spec check of signoff/sylmac.toml 1568 s and its faults 622 s, and every figure of that check equals the run of commit 9150b16. This misses the budget of 200 CPU-minutes by 20 %, and on 2 cores it would need about 120 minutes of CPU time per core, the limit for a landing. The costs that can come down without dropping a row are the two faults that rerun latency at reltol 1e-4 (about 14 CPU-minutes, which a short comparator row could carry), the 60 sign_mismatch samples at 1e-4 (about 14 CPU-minutes over 1e-3), and the whole-circuit runs that the new comparator made about 30 % slower, whose cause was not profiled.

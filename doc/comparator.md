@@ -74,7 +74,7 @@ The figures below come from the model bench, which runs the deck at tt, ss and f
 | history error at VDD - 0.16 V, one bottom plate on VSS | +0.37 mV | +0.32 mV | +0.32 mV |
 | unsettled strobes of 960 | 0 | 1 | 0 |
 
-The sigma meets the 1.3 mV budget at both common modes and all three corners, within 7 % of the budget by device, and the mean and the history error together stay within 0.49 mV against 1 mV. The sigma of 30 comparators carries a sampling error of about 13 %. The unsettled strobe at ss is one of the search's strobes that fell within a fraction of a millivolt of a trip point.
+The sigma meets the 1.3 mV budget at both common modes and all three corners, within 7 % of the budget by device, and the mean and the history error together stay within 0.47 mV against 1 mV. The sigma of 30 comparators carries a sampling error of about 13 %. The unsettled strobe at ss is one of the search's strobes that fell within a fraction of a millivolt of a trip point.
 
 The StrongARM in the same deck, before the deck ran at reltol 1e-4, gave 3.3 to 4.0 mV of sigma at VDD and a history error of +1.1 mV at VDD - 0.16 V with one bottom plate on VSS, where the deck with both bottom plates alike had read -0.35 mV in the CI run of commit bbd96e9 (`signoff sim signoff/sylmac.toml comparator_offset --corner tt --samples 2 -j 2`, commit d929bde).
 

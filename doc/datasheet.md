@@ -2,17 +2,17 @@
 
 SYLMAC is a signed binary dot-product column for SKY130. It stores sixteen weights w(i) = +1 or -1 in voltage-divider-bias current-source 10T cells, takes sixteen binary inputs X(i) and returns the dot product s = sum of w(i) X(i), from -16 to +16, as a 5-bit two's-complement code. A conversion takes ten cycles of a 50 MHz clock, so you can run 5 M conversions per second. The column runs from the same 1.62 to 1.98 V supply as the image sensor's column logic, and the differential bitline pair rejects the common-mode disturbance that this logic puts on the supply.
 
-The active inputs raise their wordlines together for one clock period. Each cell whose weight is +1 discharges BL by one count and each cell whose weight is -1 discharges BLB, so the difference V(BLB) - V(BL) carries s. The pair is sampled onto a differential capacitor DAC and converted by a StrongARM comparator under the SAR sequencer sar_control. Two reference inputs set the scale: VWL is the wordline level during a conversion and so sets the cell current, and VREF sets the DAC step.
+The active inputs raise their wordlines together for one clock period. Each cell whose weight is +1 discharges BL by one count and each cell whose weight is -1 discharges BLB, so the difference V(BLB) - V(BL) carries s. The pair is sampled onto a differential capacitor DAC and converted under the SAR sequencer sar_control by a double-tail comparator, whose common source is reset to VDD between strobes. Two reference inputs set the scale: VWL is the wordline level during a conversion and so sets the cell current, and VREF sets the DAC step.
 
 ## Using SYLMAC
 
 After power-up, hold RST_N low, then release it. READY rises at the first rising edge of CLK after the release. The weights are not reset, so you must write all sixteen before the first conversion. A weight is written by raising WE with its row on WADDR and its value on WDIN (1 stores +1) at a rising edge where READY is high. A conversion is started by raising START with the inputs on X at a rising edge where READY is high. CODE is valid once DONE rises, eight cycles later.
 
-The code follows s with a gain g that depends on the corner and is not trimmed. At the typical corner every positive code and s = -4 to 0 equal min(s, 15), and s = -16 to -5 read one code high (CI run of commit bbd96e9). The DAC's two halves step alike, and the difference between positive and negative values comes from the StrongARM comparator, whose history after a negative sign decision differs from that after a positive one (see the note DAC step after a comparator strobe). At the other corners the code keeps the sign of every nonzero s, s = 0 reads 0 and the code is monotonic in s, but its gain runs from about 0.64 (ss) to 1.4 (ff) and its error is not limited. The sequencer lowers every threshold by part of an LSB, so that no value sits on a tie. The sign decision sees s raised by a quarter of an LSB and every later decision by three quarters. The code is therefore floor(g s + 0.75) when g s + 0.25 is positive or zero and min(-1, floor(g s + 0.75)) otherwise, clipped to -16 and 15.
+The code follows s with a gain g that depends on the corner and is not trimmed. At the typical corner s = -16, -14, -12, -11, -10, -8, -6, -4, -2, 0, +2, +6 and +8 read one code high, and every other value reads min(s, 15) (dotproduct bench, CI run of commit b3e1bde). That bench runs at ngspice's reltol of 1e-3, at which a code near a threshold can differ by one from a run at 1e-4 (note Floating top plates at the default tolerance). In the same run s = 0 reads +1 at tt, -1 at ff and 0 at ss, sf and fs, and no row judges it. At the other corners the code keeps the sign of every nonzero s and is monotonic in s, but its gain runs from about 0.64 (ss) to 1.4 (ff) and its error is not limited. The sequencer lowers every threshold by part of an LSB, so that no value sits on a tie. The sign decision sees s raised by a quarter of an LSB and every later decision by three quarters. The code is therefore floor(g s + 0.75) when g s + 0.25 is positive or zero and min(-1, floor(g s + 0.75)) otherwise, clipped to -16 and 15.
 
 ![Output code against s at every corner](figures/code_vs_s.png)
 
-*Output code against s at every corner, with the ideal min(s, 15). CI run of commit a6aae76, dotproduct bench, whole circuit with the extracted column, at the former VREF of 0.418 V. The figure was not redrawn for the present VREF.*
+*Output code against s at every corner, with the ideal min(s, 15). dotproduct bench in `signoff run signoff/sylmac.toml` at commit 9150b16, the circuit of the CI run, whole circuit with the extracted column and the schematic comparator, at reltol 1e-3.*
 
 ## Pins
 
@@ -22,7 +22,7 @@ The code follows s with a gain g that depends on the corner and is not trimmed. 
 | VDDL | supply | same voltage as VDD | Supply of sar_control and its interface buffers |
 | VSS | supply | 0 V | Ground, common to VDD and VDDL |
 | VWL | reference in | 0.85 V | Wordline level during a conversion |
-| VREF | reference in | 0.448 V | DAC reference, set from the typical LSB |
+| VREF | reference in | 0.421 V | DAC reference, set from the typical LSB |
 | CLK | in | CMOS on VDDL | 50 MHz clock. It may stop only while READY is high. |
 | RST_N | in | CMOS on VDDL | Asynchronous reset, active low. It forces idle at once and clears CODE, DONE and READY. |
 | START | in | CMOS on VDDL | Starts a conversion at a rising edge where READY is high and WE is low |
@@ -60,7 +60,7 @@ The rising edge that accepts START begins cycle C0. Every cycle starts at a risi
 | Parameter | Value |
 |---|---|
 | START edge to DONE | 8 clock periods (160 ns) |
-| Evaluation start to DONE | 149.9 ns against the specification's 200 ns (latency bench, ss at -40 C and 85 C, extracted column and wordline array, CI run of commit bbd96e9) |
+| Evaluation start to DONE | 149.9 ns against the specification's 200 ns (latency bench, ss at -40 C and 85 C, extracted column and wordline array, CI run of commit b3e1bde) |
 | START edge to next START edge, back to back | 10 clock periods (200 ns, 5 M conversions per second) |
 | DONE high, back to back | C8 and C9 (2 periods) |
 
@@ -82,13 +82,13 @@ The rising edge that accepts WE begins cycle W0.
 | W2 | rise | READY rises after one cycle in which the rail settles back to VWL |
 | W3 | rise | First edge at which the next START or WE is accepted |
 
-A write therefore takes three clock periods from its edge to the next accepted operation, and sixteen writes take 960 ns. A write leaves CODE and DONE unchanged. The write access time, from the wordline to the later stored node at 90 % or 10 % of VDD, is 21.0 to 24.2 ns over the five corners (access bench, extracted column, CI run of commit a6aae76). The function bench writes a checkerboard and its inverse through the sequencer and reads every row back without error at every corner (same run).
+A write therefore takes three clock periods from its edge to the next accepted operation, and sixteen writes take 960 ns. A write leaves CODE and DONE unchanged. The write access time, from the wordline to the later stored node at 90 % or 10 % of VDD, is 21.1 to 24.4 ns over the five corners (access bench, extracted column and wordline array, CI run of commit b3e1bde). The function bench writes a checkerboard and its inverse through the sequencer and reads every row back without error at every corner (same run).
 
 ### Clock, inputs and reset
 
 The conversion timing assumes a 50 MHz clock. The sequencer's testbench also passes with a high time of 35 % and 65 % of the period, but only the RTL was run at those duty cycles. You may stop CLK only while READY is high and START and WE stay low. Every analog control then holds its idle level: wordlines low, precharge on, sampling switches closed and the DAC at VREF. The readback bench holds CLK low there for 2 us and reads every weight back afterwards. Stopping the clock anywhere else can leave wordlines high with no precharge and erase the active weights.
 
-The routed sar_control is timed with its inputs (RST_N included) arriving 0.5 to 6.0 ns after a rising edge of CLK, and its outputs settled 4.0 ns before the next one, with a 5 % derate at the slow and fast Liberty corners. It meets them with 1.920 ns of setup slack and 0.218 ns of hold slack (flow, CI run of commit a6aae76). Release RST_N inside the same input window, because its release must meet recovery to both clock edges. The whole-circuit benches drive every input through 1 kohm with 150 ps edges and change it at the falling edge before the rising edge that samples it.
+The routed sar_control is timed with its inputs (RST_N included) arriving 0.5 to 6.0 ns after a rising edge of CLK, and its outputs settled 4.0 ns before the next one, with a 5 % derate at the slow and fast Liberty corners. It meets them with 1.920 ns of setup slack and 0.218 ns of hold slack (flow, CI run of commit b3e1bde). Release RST_N inside the same input window, because its release must meet recovery to both clock edges. The whole-circuit benches drive every input through 1 kohm with 150 ps edges and change it at the falling edge before the rising edge that samples it.
 
 ## Driving VWL and VREF
 
@@ -97,11 +97,11 @@ Drive VWL and VREF from quiet DC sources. Every bench drives each through a sour
 | Pin | Level | On-chip decoupling | Time constant with 200 ohm |
 |---|---|---|---|
 | VWL | 0.85 V | about 4 pF of nfet_01v8 gate (five 10 x 10 um devices in the wordline array) | 0.8 ns |
-| VREF | 0.448 V | 2.44 pF of cap_mim_m3_1 (three 20 x 20 um plates in the DAC) | 0.49 ns |
+| VREF | 0.421 V | 2.44 pF of cap_mim_m3_1 (three 20 x 20 um plates in the DAC) | 0.49 ns |
 
-VWL sets the cell read current and so the LSB. It is loaded mainly at the C0 rising edge, when the selected wordlines draw their gate charge. With every input active VWL delivers 0.91 pC per conversion on average (3.9 uW at 5 M conversions per second, power bench). The wordlines rise while precharge still holds the lines, so VWL recovers before evaluation starts. At the start of evaluation VWL is 0.04 to 0.14 mV below its level (dotproduct bench, every corner, extracted column and wordline array, CI run of commit bbd96e9). The local wordline rail is switched to VDD only during writes. With WRITE low and every wordline low, VWL stays within 0.0006 % of its source level, so the rail switch does not pull on it (rail bench, every corner, extracted wordline array, same run). Only VWL = 0.85 V was characterised.
+VWL sets the cell read current and so the LSB. It is loaded mainly at the C0 rising edge, when the selected wordlines draw their gate charge. With every input active VWL delivers 0.93 pC per conversion on average (3.9 uW at 5 M conversions per second, power bench, extracted column and wordline array, CI run of commit b3e1bde). The wordlines rise while precharge still holds the lines, so VWL recovers before evaluation starts. At the start of evaluation VWL is 0.04 to 0.14 mV below its level (dotproduct bench, every corner, same run). The local wordline rail is switched to VDD only during writes. With WRITE low and every wordline low, VWL stays within 0.0006 % of its source level, so the rail switch does not pull on it (rail bench, every corner, extracted wordline array, same run). Only VWL = 0.85 V was characterised.
 
-VREF scales the DAC. One LSB is the typical-corner differential bitline step per count, and VREF is set so that one DAC unit equals it, which gives VREF = LSB x C(top) / Cu, where C(top) is the held top-plate node and Cu the unit capacitor. The lsb bench at tt on the extracted column and wordline array strobes the comparator as a conversion does and takes the DAC unit of both halves after a strobe. It gives an LSB of 22.94 mV and 0.448 V for VREF, which puts C(top) at about 19.5 Cu with the comparator's gates as a strobe leaves them (CI run of commit bbd96e9). The LSB and VREF that the benches use agree with that bench within +0.02 % and +0.05 %, against a project limit of 2 %. No trim is applied, so a VREF error moves the code gain by the same fraction the other way (a VREF 1 % high gives a gain about 1 % low).
+VREF scales the DAC. One LSB is the typical-corner differential bitline step per count, and VREF is set so that one DAC unit equals it, which gives VREF = LSB x C(top) / Cu, where C(top) is the held top-plate node and Cu the unit capacitor. The lsb bench at tt on the extracted column and wordline array strobes the comparator as a conversion does, takes the DAC unit of both halves after a strobe and runs at reltol 1e-4. It gives an LSB of 22.53 mV, a DAC unit of 22.53 mV at VREF = 0.421 V and 0.421 V for VREF (CI run of commit b3e1bde). The cdac bench, with the comparator on the top plates, gives C(top) as 18.22 Cu at tt, with Cu = 28.7 fF (`signoff sim signoff/sylmac.toml cdac --corner tt` at commit d577cb0, schematic). VREF is set from the lsb bench's DAC unit, because that bench takes it after a strobe as a conversion does. The LSB and VREF that the benches use agree with the lsb bench within +0.006 % and -0.008 %, against a project limit of 2 %. No trim is applied, so a VREF error moves the code gain by the same fraction the other way (a VREF 1 % high gives a gain about 1 % low).
 
 ## Corners
 
@@ -117,57 +117,57 @@ The conversion time is also run at ss with 85 C.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit bbd96e9 (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside the CI check), unless the row says otherwise. "Extracted" means the whole circuit with the column and the wordline array simulated from their extracted layouts and every other block from its schematic, with estimated wire loads between them. Transistors are the kit's, without mismatch unless samples are named. The model rows come from the model bench in the same run (tt, ss and fs) and from `make model-report` at commit 1fa52b2 (every corner), whose offset deck and sign-margin rule were the earlier ones.
+Every figure below comes from the CI run of commit b3e1bde (`signoff run signoff/sylmac.toml` and `signoff run signoff/column.toml` inside the CI check), unless the row says otherwise. "Extracted" means the whole circuit with the column and the wordline array simulated from their extracted layouts and every other block from its schematic, with estimated wire loads between them. Transistors are the kit's, without mismatch unless samples are named. The benches that judge only codes (dotproduct, function and ripple) run at ngspice's reltol of 1e-3, while sign_mismatch, latency, lsb and the comparator's offset run use 1e-4. The model rows come from the model bench in the same run (tt, ss and fs) and from `make model-report` at commit fb1ed5a (every corner, the same circuit). The model draws each die's DAC plate errors from the kit's MIM mismatch, and its sign margin counts the mismatch of the plates switched before each decision.
 
 | Parameter | Limit | Figure | Corners | Netlist | Run |
 |---|---|---|---|---|---|
-| Largest code error, \|code - min(s, 15)\| over the 33 values | at most 1 code | 1 (s = -16 to -5 read one high) | tt | extracted | CI, bbd96e9 |
-| Nonzero values with the wrong sign | 0 | 0 | all five | extracted | CI, bbd96e9 |
-| Steps of s where the code falls | 0 | 0 | all five | extracted | CI, bbd96e9 |
-| Code of s = 0 | none | 0 | all five | extracted | CI, bbd96e9 |
-| Bit errors, write and read back of every row | 0 | 0 | all five | extracted | CI, bbd96e9 |
-| Stored bits flipped with all sixteen wordlines on | 0 | 0 in 60 samples, lowest stored-high node 1.77 V (ff) and 1.47 V (ss) | ff and ss, 30 mismatch samples each | extracted | CI, bbd96e9 |
-| The same on the drawn column and wordline array alone, with the lowest wordline at the start of evaluation and the lowest line | 0, at least 0.99 VWL, above VWL | 0 in 60 samples, 0.99896 VWL (ss), 469 mV above VWL (ss) | ff and ss, 30 mismatch samples each | extracted column and wordline array | CI, bbd96e9 |
-| Shift of the sampled difference by 100 mVpp 20 MHz square ripple on VDD, s = 0 | at most 0.5 LSB | 0.002 LSB at tt, at most 0.012 LSB at every corner | all five | extracted | CI, bbd96e9 |
-| The same at s = +8 and -8 | at most 1 LSB | 0.012 and 0.011 LSB at tt, at most 0.022 LSB at every corner | all five | extracted | CI, bbd96e9 |
-| Evaluation plus conversion, every decision resolved on the comparator's latch nodes | at most 200 ns | 149.9 ns | ss at -40 C and 85 C | extracted | CI, bbd96e9 |
-| Analog power at 5 M conversions per second, every input active | at most 50 uW | 43.2 uW | tt | extracted | CI, bbd96e9 |
-| Energy per conversion, every input active | at most 8 pJ (project) | 8.64 pJ, not met | tt | extracted | CI, bbd96e9 |
-| Comparator energy per conversion | at most 1 pJ (project) | 3.21 pJ, not met | tt | extracted | CI, bbd96e9 |
-| Standby current, clock stopped in idle | at most 5 uA | 1.77 uA (VDD 1.71, VDDL 0.09 uA), sar_control as its synthesized kit cells on the kit's SPICE models (see Not characterised) | ff | extracted, synthesized logic | CI, bbd96e9 |
-| Rows read back wrong after a 2 us clock stop | 0 | 0 | ff | extracted, sar_control through d_cosim | CI, bbd96e9 |
-| Sign of s = +1 and -1 from one row, with mismatch | 0 values | 0 in 30 samples at each corner, smallest input 7.64 mV (ss) | fs and ss, 30 mismatch samples each | extracted | CI, bbd96e9 |
-| Comparator offset sigma at the sign decision and at the last one | none | 3.78 to 4.30 mV and 2.34 to 2.68 mV, mean and history within 0.95 mV | tt, ss and fs, 30 comparators | comparator schematic on capacitor pairs | CI, bbd96e9 |
-| Single-row read static noise margin | at least 200 mV (stretch) | 647 mV | ss | cell schematic | CI, bbd96e9 |
-| Read access, wordline to a 50 mV split, one row | none | 54 to 121 ns | all five | extracted | CI, bbd96e9 |
-| Write access, wordline to the later stored node at 90 % or 10 % of VDD | none | 21.1 to 24.4 ns | all five | extracted | CI, bbd96e9 |
-| Typical LSB, differential bitline step per count | none | 22.94 mV | tt | extracted | CI, bbd96e9 |
-| Model against transistors, V(BLB) - V(BL) over the 33 values | at most 0.5 LSB | 0.110 LSB | tt | model against extracted | CI, bbd96e9 |
-| Margin of s = +1 and -1, one active row, less mean and history error, over the random sigma | at least 5 sigma (project) | 2.17 at ss and 2.66 at fs, not met | ss and fs | model | CI, bbd96e9 |
-| Codes exact and within one code, 2000 random patterns with mismatch | none | 97.5 % and 100 % at tt; 26 to 51 % and 76 to 96 % at the other corners | all five | model | model report, 1fa52b2 |
-| Gain error against the typical DAC unit | none | +1.0 % at tt, -31.7 % (ss) to +43.4 % (ff) | all five | model | model report, 1fa52b2 |
-| Sign-error rate at s = +1 and -1, one active row, 2000 draws each | none | 0.05 % at s = -1 at ss, 0 elsewhere | all five | model | model report, 1fa52b2 |
+| Largest code error, \|code - min(s, 15)\| over the 33 values | at most 1 code | 1 (s = -16, -14, -12, -11, -10, -8, -6, -4, -2, 0, +2, +6 and +8 read one high) | tt | extracted | CI, b3e1bde |
+| Nonzero values with the wrong sign | 0 | 0 | all five | extracted | CI, b3e1bde |
+| Steps of s where the code falls | 0 | 0 | all five | extracted | CI, b3e1bde |
+| Code of s = 0 | none | +1 (tt), -1 (ff), 0 (ss, sf and fs) | all five | extracted | CI, b3e1bde |
+| Bit errors, write and read back of every row | 0 | 0 | all five | extracted | CI, b3e1bde |
+| Stored bits flipped with all sixteen wordlines on | 0 | 0 in 60 samples, lowest stored-high node 1.77 V (ff) and 1.47 V (ss) | ff and ss, 30 mismatch samples each | extracted | CI, b3e1bde |
+| The same on the drawn column and wordline array alone, with the lowest wordline at the start of evaluation and the lowest line | 0, at least 0.99 VWL, above VWL | 0 in 60 samples, 0.99896 VWL (ss), 396 mV above VWL (ss), 523 mV (ff) and 135 mV at ff, 1.62 V, 85 C (nominal die) | ff and ss, 30 mismatch samples each | extracted column and wordline array | CI, b3e1bde |
+| Shift of the sampled difference by 100 mVpp 20 MHz square ripple on VDD, s = 0 | at most 0.5 LSB | 0.002 LSB at tt, at most 0.010 LSB at every corner | all five | extracted | CI, b3e1bde |
+| The same at s = +8 and -8 | at most 1 LSB | 0.022 and 0.022 LSB at tt, at most 0.030 LSB at every corner | all five | extracted | CI, b3e1bde |
+| Evaluation plus conversion, every decision resolved on the comparator's latch nodes | at most 200 ns | 149.9 ns | ss at -40 C and 85 C | extracted | CI, b3e1bde |
+| Analog power at 5 M conversions per second, every input active | at most 50 uW | 34.1 uW | tt | extracted | CI, b3e1bde |
+| Energy per conversion, every input active | at most 8 pJ (project) | 6.82 pJ | tt | extracted | CI, b3e1bde |
+| Comparator energy per conversion | at most 1 pJ (project) | 1.43 pJ, not met | tt | extracted | CI, b3e1bde |
+| Standby current, clock stopped in idle | at most 5 uA | 1.74 uA (VDD 1.67, VDDL 0.09 uA), sar_control as its synthesized kit cells on the kit's SPICE models (see Not characterised) | ff | extracted, synthesized logic | CI, b3e1bde |
+| Rows read back wrong after a 2 us clock stop | 0 | 0 | ff | extracted, sar_control through d_cosim | CI, b3e1bde |
+| Sign of s = +1 and -1 from one row, with mismatch | 0 values | 0 in 30 samples at each corner, smallest input 8.32 mV (ss) and 9.21 mV (fs) | fs and ss, 30 mismatch samples each | extracted | CI, b3e1bde |
+| Comparator offset sigma at the sign decision and at the last one | none | 1.13 to 1.23 mV and 1.08 to 1.20 mV, mean 0.10 to 0.13 mV, history error -0.35 to +0.37 mV | tt, ss and fs, 30 comparators | comparator schematic on capacitor pairs | CI, b3e1bde |
+| Single-row read static noise margin | at least 200 mV (stretch) | 647 mV | ss | cell schematic | CI, b3e1bde |
+| Read access, wordline to a 50 mV split, one row | none | 55 to 123 ns | all five | extracted | CI, b3e1bde |
+| Write access, wordline to the later stored node at 90 % or 10 % of VDD | none | 21.1 to 24.4 ns | all five | extracted | CI, b3e1bde |
+| Typical LSB, differential bitline step per count | none | 22.53 mV | tt | extracted | CI, b3e1bde |
+| Model against transistors, V(BLB) - V(BL) over the 33 values | at most 0.5 LSB | 0.116 LSB | tt | model against extracted | CI, b3e1bde |
+| Margin of s = +1 and -1, one active row, less mean and history error, over the random sigma | at least 5 sigma (project) | 7.42 at ss and 7.74 at fs | ss and fs | model | CI, b3e1bde |
+| Codes exact and within one code, 2000 random patterns with mismatch | none | 99.95 % and 100 % at tt; 26.7 to 51.5 % and 74.2 to 94.2 % at the other corners | all five | model | model report, fb1ed5a |
+| Gain error against the typical DAC unit | none | +1.0 % at tt, -31.7 % (ss) to +43.4 % (ff) | all five | model | model report, fb1ed5a |
+| Sign-error rate at s = +1 and -1, one active row, 2000 draws each | none | 0 at every corner | all five | model | model report, fb1ed5a |
 
-The limits are the specification's, except the rows marked project and the sign and read-back rows, which the project added, and the rows reported without a limit. The ripple limits bind at tt and are stretch rows at the other corners. The sign row under mismatch holds every sample, but the model's margin rule of five sigma is not met, because the comparator's offset sigma is 2.3 to 4.3 times its 1.0 mV budget, so a longer run of dies would find some that read s = +1 or -1 as 0 at the low-gain corners. The model report's rates rest on the earlier offset deck, which measured the comparator with ideal sources, and read as a lower bound (Model, What the model leaves out).
+The limits are the specification's, except the rows marked project and the sign and read-back rows, which the project added, and the rows reported without a limit. The ripple limits bind at tt and are stretch rows at the other corners. The sign row under mismatch holds every sample, and the model's margin meets the project's rule of five sigma at ss and fs, the corners of lowest gain. The comparator's 1.43 pJ misses its project budget of 1 pJ, while the conversion as a whole meets its 8 pJ. That row is pending, with three recorded attempts to reach the budget (Comparator attempts 4, 5 and 6).
 
 ![Differential bitline voltage against s, model and extracted column](figures/bitline_vs_s.png)
 
-*V(BLB) - V(BL) against s at tt, model and extracted column, and their difference in typical LSB. Model bench, CI run of commit a6aae76.*
+*V(BLB) - V(BL) against s at tt, model and extracted column, and their difference in typical LSB. Model bench in `signoff run signoff/sylmac.toml` at commit 9150b16.*
 
 ![Code-error histograms of the model](figures/code_error_histogram.png)
 
-*Code error of the model over 2000 seeded random patterns with mismatch at every corner. `make model-report` at commit 1fa52b2.*
+*Code error of the model over 2000 seeded random patterns with mismatch at every corner. `make model-report` at commit fb1ed5a.*
 
 ## Power
 
-The analog power is what VDD, VWL and VREF deliver while SYLMAC converts back to back at 5 M conversions per second. The power bench runs eight conversions with every input active and a checkerboard of weights, after sixteen writes that lie outside the window. This pattern drew the most of those tried on the schematic (Analog power, Power by pattern). The figures are from tt, extracted column and wordline array, CI run of commit bbd96e9.
+The analog power is what VDD, VWL and VREF deliver while SYLMAC converts back to back at 5 M conversions per second. The power bench runs eight conversions with every input active and a checkerboard of weights, after sixteen writes that lie outside the window. This pattern drew the most of those tried on the schematic with the former comparator (Analog power, Power by pattern). The figures are from tt, extracted column and wordline array, CI run of commit b3e1bde.
 
 | Supply | Blocks | Power |
 |---|---|---|
-| VDD | cells and their dividers, precharge, write driver, wordline rail switches, sampling switches, DAC switch drivers, comparator | 38.8 uW |
+| VDD | cells and their dividers, precharge, write driver, wordline rail switches, sampling switches, DAC switch drivers, comparator | 29.8 uW |
 | VWL | wordline drivers and the gate charge of the selected access devices | 3.9 uW |
-| VREF | DAC bottom plates | 0.49 uW |
-| Analog power | | 43.2 uW, or 8.64 pJ per conversion |
+| VREF | DAC bottom plates | 0.31 uW |
+| Analog power | | 34.1 uW, or 6.82 pJ per conversion |
 
 The VDD charge per conversion, counted from the C0 rising edge, shows where the column draws it:
 
@@ -176,31 +176,31 @@ The VDD charge per conversion, counted from the C0 rising edge, shows where the 
 | Wordlines up, precharge on | 0 to 10 ns | 0.05 pC |
 | Evaluation, selected cells' dividers | 10 to 30 ns | 0.56 pC |
 | Load gates recovering after the wordlines fall | 30 to 40 ns | 0.89 pC |
-| Precharge, comparator, DAC and sampling switches | 40 to 200 ns | 2.80 pC |
+| Precharge, comparator, DAC and sampling switches | 40 to 200 ns | 1.80 pC |
 
 The energy per conversion by block comes from the same bench, with a meter on each block's supply pins in a copy of the top level that `make all` writes:
 
 | Block | Energy per conversion |
 |---|---|
 | Column (cells and precharge), VDD | 3.24 pJ |
-| Comparator, VDD | 3.21 pJ |
+| Comparator, VDD | 1.43 pJ |
 | Wordline array, VDD | 1.14 pJ |
 | Wordline array, VWL | 0.79 pJ |
-| CDAC, sampling switches and write driver, VDD and VREF | 0.26 pJ |
-| Total | 8.64 pJ |
+| CDAC, sampling switches and write driver, VDD and VREF | 0.22 pJ |
+| Total | 6.82 pJ |
 
-The total misses the project's budget of 8 pJ and the comparator its budget of 1 pJ. The power of VDDL, which feeds sar_control and its buffers, is not part of the analog power. In the same run the interface buffers around the sequencer drew 1.06 pJ per conversion from VDDL, with the sequencer itself in d_cosim. With the clock stopped, the four supplies (VDD, VWL, VREF and VDDL) draw 1.77 uA at ff, with sar_control simulated as its synthesized kit cells (standby bench).
+The total meets the project's budget of 8 pJ, and the comparator misses its own budget of 1 pJ (Comparator, Energy). The power of VDDL, which feeds sar_control and its buffers, is not part of the analog power. In the same run the interface buffers around the sequencer drew 1.05 pJ per conversion from VDDL, with the sequencer itself in d_cosim. With the clock stopped, the four supplies (VDD, VWL, VREF and VDDL) draw 1.74 uA at ff, with sar_control simulated as its synthesized kit cells (standby bench, same run).
 
 ## Not characterised
 
-- ngspice has no periodic noise analysis and its devices are silent in transient. No figure above includes noise. The comparator noise is only an estimate from .noise on its schematic.
+- ngspice has no periodic noise analysis and its devices are silent in transient. No transistor-level figure above includes noise. The comparator noise of 0.12 to 0.17 mV rms is only an estimate from .noise on its schematic (comparator_noise in the model bench, tt, ss and fs), and the model rows include it.
 - No trim is applied. Every error above is untrimmed, and the code gain at corners other than tt is not held to a limit.
-- The sign of s = +1 and -1 under mismatch holds 30 samples at fs and ss, but the comparator's offset gives it only about two sigma of margin, against the five that the project's model rule asks for.
-- The standby figure rests on the kit's SPICE models, not on its Liberty. The standby bench simulates the synth stage's netlist of sar_control (no clock tree and no resizing) with the same device models and corner as the analog blocks, which draw 95 % of the standby current. At the Liberty's own process, supply and temperature (ff, 1.95 V, 100 C), the kit's SPICE cells leak 21 to 31 times less than sky130_fd_sc_hd__ff_100C_1v95.lib says for dfrtp_1 in each of its twelve states, and 9 and 39 times less for inv_1 (leakage bench, Analog power, Logic leakage), so the two sources disagree in the cells themselves. Which one silicon follows is not known. With the Liberty leakage of the routed block (2.7 uA) in place of the logic's simulated current, the total would be about 4.4 uA, still under the limit.
-- The model agrees with the extracted column at every corner within 0.48 LSB (ss is the worst), but its code-error and sign-error figures are estimates, as Model, What the model leaves out explains.
+- The sign of s = +1 and -1 under mismatch was run on 30 transistor-level samples at fs and at ss. Error rates below one in 30 are left to the model.
+- The standby figure rests on the kit's SPICE models, not on its Liberty. The standby bench simulates the synth stage's netlist of sar_control (no clock tree and no resizing) with the same device models and corner as the analog blocks, which draw 95 % of the standby current. At the Liberty's own process, supply and temperature (ff, 1.95 V, 100 C), the kit's SPICE cells leak 21 to 31 times less than sky130_fd_sc_hd__ff_100C_1v95.lib says for dfrtp_1 in each of its twelve states, and 9 and 39 times less for inv_1 (leakage bench, Analog power, Logic leakage), so the two sources disagree in the cells themselves. Which one silicon follows is not known. With the Liberty leakage of the routed block (2.7 uA) in place of the logic's simulated current, the total would be about 4.3 uA, still under the limit.
+- The model agrees with the extracted column at every corner within 0.49 LSB (ss is the worst, model bench runs of `make model-report` at commit fb1ed5a), but its code-error and sign-error figures are estimates, as Model, What the model leaves out explains.
 - Only the column and the wordline array are drawn. Every other block is a schematic with estimated wire loads, so the area of the whole IP is not known. The column's own disturb row runs the drawn column with the drawn wordline array, with the sampled top plate as an ideal MIM load behind a transmission gate of kit devices.
-- The typical LSB of 22.94 mV lies above the 12 to 20 mV that the architecture planned.
-- Only VWL = 0.85 V, VREF = 0.448 V, a 200 ohm source impedance and a 50 MHz clock were simulated on transistors. Ripple was applied to VDD only, not to VWL, VREF or VDDL.
-- Mismatch was run only where a row asks for it (disturb, sign under mismatch). The code transfer under mismatch is left to the model.
+- The typical LSB of 22.53 mV lies above the 12 to 20 mV that the architecture planned.
+- Only VWL = 0.85 V, VREF = 0.421 V, a 200 ohm source impedance and a 50 MHz clock were simulated on transistors. Ripple was applied to VDD only, not to VWL, VREF or VDDL.
+- Mismatch was run only where a row asks for it (disturb, sign under mismatch and the comparator's offset run). The code transfer under mismatch is left to the model.
 
 Open items of the sign-off are listed in signoff/pending, and `signoff run signoff/sylmac.toml` prints every row with its status.

@@ -14,6 +14,8 @@ C(V) is the 2 x 2 capacitance matrix of the pair, each line's own capacitance ag
 
 The sampled difference is g(s) (V(BLB) - V(BL)) + V(s0), where g(s) and V(s0) compare the held top plates with the lines. The converter adds a quarter DAC unit before the sign decision and then switches the higher side's group down after each decision (7.5, 4, 2 and 1 units on TOPP and 8.5, 4, 2 and 1 on TOPN), which puts the code thresholds at k - 0.75 units for every code k other than 0 and at -0.25 units for the sign. The comparator adds its offset to every decision and its noise to each one separately, and the sample carries kT/C from both lines at the precharge release and from both top plates when SAMPLE opens.
 
+Each die also has its own DAC plate errors. Every switched plate is a cap_mim_m3_1 instance, and its error is drawn from the kit's MIM mismatch, 2.8 % of the instance's capacitance over the square root of its area in um2 (dac_mismatch_units and draw_plates in sylmac/model.py). The offset plate and each group then move the difference by their nominal units plus the summed error of their instances.
+
 ## Parameters and their block runs
 
 The model bench (`python3 -m sylmac.model_bench`, bench model in signoff/sylmac.toml) writes the decks of benches/model/ with the corner's models and netlists that signoff supplies, runs them in its own folder and writes parameters.json there. Its decks are:
@@ -24,68 +26,72 @@ The model bench (`python3 -m sylmac.model_bench`, bench model in signoff/sylmac.
 | line_cap | The whole analog path with no active row: 10 uA drawn from both lines for 20 ns after the release, then from BL alone, then 1 uA from TOPP after SAMPLE opens; the 4-unit DAC group steps in each run | C(V) of each line, coupling, kick, g(s), V(s0), DAC unit, top-plate capacitance |
 | edge | The whole path with both lines held at VDD - 0.05 V and VDD - 0.4 V and one active row of each weight; then sixteen active rows | Q(match) and Q(other) of each line at both levels, beyond the matching cell's window current; dVWL(16) |
 | cell_spread | 64 schematic cells with mismatch, the block bench of the same name | cell current sigma |
-| comparator_offset | The comparator's offset run (30 comparators with mismatch, each on its own capacitor pair, at VDD and VDD - 0.16 V after a strobe of +-160 mV) | offset mean and sigma and history error at the sign decision and at the last decision |
+| comparator_offset | The comparator's offset run (30 comparators with mismatch, each on its own capacitor pair with its bottom plates placed as the DAC's are, at VDD and VDD - 0.16 V after a strobe of +-160 mV, reltol 1e-4) | offset mean and sigma and history error at the sign decision and at the last decision |
 | comparator_noise | The block bench of the same name, .noise weighted by the comparator's integration time | comparator noise (an estimate) |
 
-The line sweep (sweep deck) then runs the same analog path over the 33 dot products, with the weights set by initial conditions, and takes V(BLB) - V(BL) at 59 ns, after the wordlines have fallen and before SAMPLE opens. Even s uses all sixteen rows with (16 + s) / 2 of them at +1, and odd s fifteen rows, as in the dotproduct bench. The bench prints bitline_error_lsb, the largest difference between model and transistors in typical LSB, and the model's sign margin, gain error, cell spread, comparator offset and kT/C. The sign margin is the worse of s = -1 against the sign threshold and s = +1 against the threshold of code 1, each with one active row, less the comparator's mean and history error at that decision's common mode, over the random sigma of the comparator's offset and noise, the cell spread and kT/C (sign_margin_sigma). Its row asks for 5 at ss and fs. It writes the model and the transistors side by side in model.json.
+The line sweep (sweep deck) then runs the same analog path over the 33 dot products, with the weights set by initial conditions, and takes V(BLB) - V(BL) at 59 ns, after the wordlines have fallen and before SAMPLE opens. Even s uses all sixteen rows with (16 + s) / 2 of them at +1, and odd s fifteen rows, as in the dotproduct bench. The bench prints bitline_error_lsb, the largest difference between model and transistors in typical LSB, and the model's sign margin, gain error, cell spread, comparator offset and kT/C. The sign margin is the worse of s = -1 against the sign threshold and s = +1 against the threshold of code 1, each with one active row, less the comparator's mean and history error at that decision's common mode, over the random sigma of the comparator's offset and noise, the cell spread, kT/C and the mismatch of the DAC plates switched before that decision (sign_margin_sigma). For s = -1 that is the offset plate alone (SWITCHED_AT_SIGN), and for s = +1 also the P bit-3 group and the N groups of bits 2 to 0, as the SAR leaves them before the last decision (SWITCHED_AT_LAST). Its row asks for 5 at ss and fs. It writes the model and the transistors side by side in model.json.
 
 ## Model against the extracted column
 
-At tt the model bench gives bitline_error_lsb = 0.111 LSB against the specification's 0.5 LSB. The largest difference is at s = -16, where the model gives -368.6 mV and the extracted column -366.0 mV, and every value from s = -13 to +14 agrees within 0.07 LSB. The model gives the larger magnitude at both ends, so the column compresses its largest values slightly more than the model does. At s = 0 both read about -1.4 mV, because the block run finds BL 0.6 % heavier than BLB (534.9 against 531.7 fF), which the model carries as it is. These figures come from `make model-report` at commit 1fa52b2 (model bench at each corner, extracted column), and the model bench in the CI run of commit a6aae76 gave the same figures at tt and ss.
+At tt the model bench gives bitline_error_lsb = 0.116 LSB against the specification's 0.5 LSB. The largest differences are at the ends of the range, +0.116 LSB at s = +16, where the model gives 362.27 mV and the extracted column 359.64 mV, and -0.115 LSB at s = -16. Every value from s = -12 to +12 agrees within 0.06 LSB. The model gives the larger magnitude at both ends, so the column compresses its largest values slightly more than the model does. At s = 0 both read within 0.1 mV of zero, and the block run finds BL and BLB 0.1 % apart (543.5 and 544.1 fF). These figures come from the model bench in the CI run of commit b3e1bde (extracted column and wordline array), and `make model-report` at commit fb1ed5a gave the same parameter files at tt, ss and fs.
 
-The parameters at tt, from the same runs (VREF 0.418 V and the earlier offset deck), are:
+The parameters at tt, from the same run (VREF 0.421 V), are:
 
 | Parameter | Value at tt | Deck |
 |---|---|---|
 | Cell read current at VWL = 0.85 V, line at 1.7 V | 0.401 uA, 0.3 % lower with the line at 1.45 V | cell_iv |
 | Current sensitivity to VWL and to VDD | 6.1 /V and 0.019 /V | cell_iv |
-| Line capacitance at VDD, BL and BLB | 534.9 and 531.7 fF, 0.7 % more 350 mV lower | line_cap |
-| Coupling between BL and BLB | 1.7 fF | line_cap |
-| Kick of the precharge release | +4.9 mV on each line | line_cap |
-| Charge taken as the wordline falls, matching and other line | 4.90 and 0.34 fC per active cell | edge |
+| Line capacitance at VDD, BL and BLB | 543.5 and 544.1 fF, 0.8 and 0.7 % more 350 mV lower | line_cap |
+| Coupling between BL and BLB | 0.04 fF | line_cap |
+| Kick of the precharge release | +4.8 mV on BL and +4.7 mV on BLB | line_cap |
+| Charge taken as the wordline falls, matching and other line | 4.91 and 0.34 fC per active cell | edge |
 | VWL droop over the window with sixteen rows | 0.09 mV | edge |
 | Sampled over line difference | 1.0025 | line_cap |
-| DAC unit at VREF = 0.418 V | 22.76 mV | line_cap |
-| Held top plate | 508 fF | line_cap |
+| DAC unit at VREF = 0.421 V | 22.48 mV | line_cap |
+| Held top plate | 519 fF | line_cap |
 | Cell current sigma | 1.70 % | cell_spread |
-| Comparator offset sigma | 2.91 mV over 24 comparators | comparator_offset |
-| Comparator noise, estimate | 0.21 mV rms | comparator_noise |
+| Comparator offset sigma, sign and last decision | 1.23 and 1.20 mV over 30 comparators | comparator_offset |
+| Comparator offset mean and history error, sign decision | +0.11 and -0.34 mV | comparator_offset |
+| Comparator offset mean and history error, last decision | +0.10 and +0.37 mV | comparator_offset |
+| Comparator noise, estimate | 0.17 mV rms | comparator_noise |
 | Differential kT/C, estimate | 0.18 mV rms | from C(V) and the top plate |
 
-The edge term is 4.56 fC per count on the difference, 8.5 mV of the 22.9 mV that each count moves, so a model of current, window and capacitance alone would miss about a third of the signal.
+The edge term is 4.57 fC per count on the difference, 8.4 mV of the 22.5 mV that each count moves, so a model of current, window and capacitance alone would miss about a third of the signal.
 
 ## Corners, histograms and sign errors
 
-`make model-report` runs the model bench at each of the five corners, one after the other, and then `python3 -m sylmac.model_report` over their parameter files. For each corner it converts 2000 seeded random patterns (each weight +1 or -1 and each input 0 or 1 with equal odds), each on its own mismatch draw of sixteen cell currents and one comparator offset, with kT/C and comparator noise drawn per conversion and per decision. It then converts s = +1 and s = -1 from one active row on 2000 more draws each. The results go to build/model/report.json, which the figure script reads.
+`make model-report` runs the model bench at each of the five corners, one after the other, and then `python3 -m sylmac.model_report` over their parameter files. For each corner it converts 2000 seeded random patterns (each weight +1 or -1 and each input 0 or 1 with equal odds), each on its own mismatch draw of sixteen cell currents, one comparator offset and the DAC's plate errors, with kT/C and comparator noise drawn per conversion and per decision. It then converts s = +1 and s = -1 from one active row on 2000 more draws each. The results go to build/model/report.json, which the figure script reads.
 
-The figures below come from `make model-report` at commit 1fa52b2. The agreement column is the model bench's bitline_error_lsb at that corner, which the specification holds only at tt. The gain error compares the model's full-scale step per count with the corner's own DAC unit, with VREF held at its typical value.
+The figures below come from `make model-report` at commit fb1ed5a, whose circuit is that of the CI run. The agreement column is the model bench's bitline_error_lsb at that corner, which the specification holds only at tt. The gain error compares the model's full-scale step per count with the corner's own DAC unit, with VREF held at its typical value.
 
-| Corner | Agreement (LSB) | Gain error | Codes exact | Codes within one | Sign errors at +1 and -1 | Sign margin | Offset sigma | Cell sigma | kT/C |
+| Corner | Agreement (LSB) | Gain error | Codes exact | Codes within one | Sign errors at +1 and -1 | Offset sigma, sign and last decision | Noise | Cell sigma | kT/C |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.111 | +1.0 % | 97.5 % | 100 % | 0 and 0 | 6.1 sigma | 2.91 mV | 1.70 % | 0.18 mV |
-| ss | 0.477 | -31.7 % | 47.9 % | 90.2 % | 0 and 0.05 % | 3.9 sigma | 2.70 mV | 2.18 % | 0.15 mV |
-| ff | 0.194 | +43.4 % | 26.1 % | 75.5 % | 0 and 0 | 7.8 sigma | 3.45 mV | 1.43 % | 0.21 mV |
-| sf | 0.051 | +25.6 % | 44.4 % | 95.8 % | 0 and 0 | 7.4 sigma | 3.17 mV | 1.34 % | 0.19 mV |
-| fs | 0.204 | -26.9 % | 51.4 % | 94.2 % | 0 and 0 | 4.4 sigma | 2.53 mV | 2.42 % | 0.16 mV |
+| tt | 0.116 | +1.0 % | 99.95 % | 100 % | 0 and 0 | 1.23 and 1.20 mV | 0.17 mV | 1.70 % | 0.18 mV |
+| ss | 0.487 | -31.7 % | 49.2 % | 88.9 % | 0 and 0 | 1.13 and 1.08 mV | 0.13 mV | 2.18 % | 0.15 mV |
+| ff | 0.157 | +43.4 % | 26.7 % | 74.2 % | 0 and 0 | 1.52 and 1.53 mV | 0.21 mV | 1.43 % | 0.21 mV |
+| sf | 0.067 | +25.5 % | 45.8 % | 94.2 % | 0 and 0 | 1.43 and 1.31 mV | 0.21 mV | 1.34 % | 0.19 mV |
+| fs | 0.217 | -26.9 % | 51.5 % | 93.4 % | 0 and 0 | 1.13 and 1.12 mV | 0.12 mV | 2.42 % | 0.16 mV |
+
+The sign margin is 11.7 sigma at tt, 7.42 at ss and 7.74 at fs (model bench, CI run of commit b3e1bde), against the row's 5 at ss and fs. `make model-report` keeps only the parameter files of its model bench runs, so the margins at ff and sf were not recorded. No die of the 2000 per value read s = +1 or s = -1 with the wrong sign at any corner.
 
 The code-error histograms over the 2000 patterns are:
 
-| Corner | -4 | -3 | -2 | -1 | 0 | +1 | +2 | +3 | +4 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | | | | 14 | 1951 | 35 | | | |
-| ss | | 1 | 41 | 385 | 958 | 462 | 146 | 7 | |
-| ff | 2 | 27 | 162 | 453 | 523 | 535 | 249 | 46 | 3 |
-| sf | | | 19 | 360 | 887 | 668 | 66 | | |
-| fs | | | 20 | 342 | 1027 | 514 | 95 | 2 | |
+| Corner | -5 | -4 | -3 | -2 | -1 | 0 | +1 | +2 | +3 | +4 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | | | | | | 1999 | 1 | | | |
+| ss | | | 2 | 53 | 322 | 984 | 472 | 155 | 11 | 1 |
+| ff | 1 | 5 | 26 | 152 | 444 | 534 | 505 | 266 | 62 | 5 |
+| sf | | | 1 | 23 | 317 | 915 | 651 | 89 | 4 | |
+| fs | | | 1 | 23 | 308 | 1029 | 530 | 103 | 6 | |
 
-Away from tt the code error is set by the untrimmed gain, which follows the cell current over the corners. A gain below 1 pulls both ends of the code range toward zero, so positive s reads low and negative s reads high, and the errors spread to both sides of zero. At tt the few errors of one code come from mismatch and noise near the thresholds.
+Away from tt the code error is set by the untrimmed gain, which follows the cell current over the corners. A gain below 1 pulls both ends of the code range toward zero, so positive s reads low and negative s reads high, and the errors spread to both sides of zero. At tt a single pattern of the 2000 reads one code high, from mismatch and noise near a threshold.
 
-Note that the whole-circuit conversions at tt read s = +7 to +14 one code high at VREF = 0.418 V, and s = -16 to -5 one code high at the present 0.448 V, which the model does not reproduce. The model's bitline difference agrees with the column, and the extra code comes from the DAC step that a strobed comparator leaves and from the comparator's history (DAC step after a comparator strobe).
+Note that the whole-circuit conversion at tt reads thirteen values one code high (dotproduct, CI run of commit b3e1bde, see SYLMAC datasheet, Using SYLMAC), which the model does not reproduce. The model's bitline difference agrees with the column's within 0.116 LSB, so the difference lies in the conversion. The model leaves out the comparator's kick through the DAC state, and the dotproduct bench runs at reltol 1e-3, at which a code near a threshold can differ by one from a run at 1e-4 (note Floating top plates at the default tolerance).
 
 ## What the model leaves out
 
-- The tables above were made with the earlier offset deck, 24 comparators under a ramp of ideal sources at VDD - 0.12 V, before the offset run and before the sign margin took s = +1 against the threshold of code 1. With the offset run the model bench gives an offset sigma of 3.58 to 4.08 mV at the sign decision and 2.25 to 2.49 mV at the last one (tt, ss and fs, Comparator), and sign margins of 2.29 sigma at ss and 2.70 at fs by the present rule. `make model-report` was not rerun, so its rates still rest on the earlier deck and read as a lower bound.
-- The offset run switches both bottom plates of every comparator alike, so an error that depends on the DAC's state, such as the kick at the start of a strobe, is not in it.
-- Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise comes from .noise on the evaluating pair and kT/C from the capacitances of the block runs. The cells' own current noise during evaluation is not included.
+- The comparator's offset, mean and history error come from the offset run, which places the bottom plates as the DAC does at the sign decision and at the last decision. The trip-point shifts that the real DAC's state gives the comparator in a conversion, largest after the bit-3 step, are not in the model (Comparator, Kick through the DAC state).
+- The DAC plate errors are drawn from the kit's mismatch figure for cap_mim_m3_1, with each instance's area and perimeter terms, and not from a transistor-level run.
+- Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise comes from .noise on the first stage, frozen where integration starts, and kT/C from the capacitances of the block runs. The cells' own current noise during evaluation is not included.
 - The model starts every conversion from precharged lines and top plates at VDD. The history of earlier conversions and writes, which moves a sampled difference by up to 2.5 mV (Ripple shift measured against a conversion with another history), is not modelled.
 - Ripple enters only through the cell current's sensitivity to VDD. Ripple during precharge moves both lines together and is not modelled.

@@ -70,7 +70,7 @@ Block figures from benches that CI does not run: the cell read current is 0.401 
 
 Two other successors of the StrongARM and three double-tail trials before them were tried and not kept (Comparator, Candidates weighed, and doc/attempts). The full table of rows, with their status, is printed by `signoff run`. Open items are listed in `signoff/pending`.
 
-RELEASE
+`signoff run --release` was run on the same clone of commit b3e1bde after the CI check. On signoff/column.toml it ends in SIGNOFF PASS. On signoff/sylmac.toml it ends in SIGNOFF OPEN (exit 0): 30 of 31 spec items pass, and comparator_energy stands unmet at 1.43 pJ and recorded as out of reach with three attempts (doc/attempts/comparator_4.md to _6.md). All five planted faults are caught.
 
 ## Getting started
 
